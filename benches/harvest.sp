@@ -1,0 +1,49 @@
+* Conveil harvest bench
+
+* ------------------------------------------------------------------------------
+* Block and fixtures
+* ------------------------------------------------------------------------------
+
+.include $ROOT/spice/conveil.spice
+.include $ROOT/benches/fixtures.spice
+
+xdut pzt_p pzt_n vsto vctl 0 vddt tm_discharge tm_force tm_en tm_cmp conveil
+
+* piezo at an open-circuit peak of twice the store
+venvelope envelope 0 1
+xpiezo    source_p source_n envelope piezo voc={2 * vdd}
+vmp       source_p pzt_p    0
+vmn       source_n pzt_n    0
+
+* store, Kelvin-tied at the capacitor
+cstore    store 0     47u
+rload     store 0     15.6k
+vmsto     vsto  store 0
+vmctl     store vctl  0
+.ic v(store)={vdd}
+
+* tester side unpowered, as in the field
+vvddt     vddt         0 0
+rdischarge tm_discharge 0 10k
+rforce    tm_force     0 10k
+cen       tm_en        0 1p
+ccmp      tm_cmp       0 1p
+
+* ------------------------------------------------------------------------------
+* Ten cycles, the last four measured by the post step
+* ------------------------------------------------------------------------------
+
+* Gear integration, because trapezoidal ringing after a turn-off refires
+* the comparator in simulation (seen at ff_hot 5.0 V).
+.options method=gear
+
+.save v(pzt_p) v(pzt_n) v(vsto) i(vmp) i(vmn) i(vmsto) i(vmctl) v(xdut.vfwr) v(xdut.cmp) v(xdut.en)
+
+.control
+tran 1u 125m 0 10u
+set wr_singlescale
+set wr_vecnames
+wrdata harvest.dat v(pzt_p) v(pzt_n) v(vsto) i(vmp) i(vmn) i(vmsto) i(vmctl) v(xdut.vfwr) v(xdut.cmp) v(xdut.en)
+.endc
+
+.end

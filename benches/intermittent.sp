@@ -1,0 +1,59 @@
+* Conveil intermittent vibration bench
+
+* ------------------------------------------------------------------------------
+* Block and fixtures
+* ------------------------------------------------------------------------------
+
+.include $ROOT/spice/conveil.spice
+.include $ROOT/benches/fixtures.spice
+
+xdut pzt_p pzt_n vsto vctl 0 vddt tm_discharge tm_force tm_en tm_cmp conveil
+
+* The stop falls at the end of a positive half-cycle, where the piezo current
+* is zero and PZT_P is left at the store voltage (the worst phase). The restart
+* falls on a cycle boundary.
+.param tstop    = {5.5 / 80}
+.param trestart = {182 / 80}
+
+venvelope envelope 0 pwl(0 1 {tstop} 1 {tstop + 1u} 0 {trestart} 0 {trestart + 1u} 1)
+xpiezo    source_p source_n envelope piezo voc={2 * vdd}
+vmp       source_p pzt_p    0
+vmn       source_n pzt_n    0
+
+* store, with its load switched off while stopped
+cstore    store 0     47u
+rload     store loaded 15.6k
+sload     loaded 0 envelope 0 loadswitch
+.model loadswitch sw vt=0.5 vh=0.1 ron=1 roff=1e12
+vmsto     vsto  store 0
+vmctl     store vctl  0
+.ic v(store)={vdd}
+
+* tester side unpowered, as in the field
+vvddt      vddt         0 0
+rdischarge tm_discharge 0 10k
+rforce     tm_force     0 10k
+cen        tm_en        0 1p
+ccmp       tm_cmp       0 1p
+
+* The peak nodes hold picoamp charges, so gmin is lowered from 1 pS to 1 fS.
+.options gmin=1e-15
+
+* ------------------------------------------------------------------------------
+* Run, figures from the post step
+* ------------------------------------------------------------------------------
+
+* Gear integration, because trapezoidal ringing after a turn-off refires
+* the comparator in simulation (seen at ff_hot 5.0 V).
+.options method=gear
+
+.save v(pzt_p) v(pzt_n) v(vsto) i(vmp) i(vmn) i(vmsto) i(vmctl) v(xdut.vfwr) v(xdut.cmp) v(xdut.en)
+
+.control
+tran 2u 2.4 0 50u
+set wr_singlescale
+set wr_vecnames
+wrdata intermittent.dat v(pzt_p) v(pzt_n) v(vsto) i(vmp) i(vmn) i(vmsto) i(vmctl) v(xdut.vfwr) v(xdut.cmp) v(xdut.en)
+.endc
+
+.end

@@ -1,0 +1,283 @@
+# ------------------------------------------------------------------------------
+# measure.py               Figures of the whole-block benches
+# ------------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+FREQUENCY = 80.0
+PERIOD = 1.0 / FREQUENCY
+GATE_RATING = 5.5
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Waveform file
+# ------------------------------------------------------------------------------
+
+def load(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no waveform file {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        if not header or header[0] != "time":
+            raise MeasureError(f"{path}: no header line starting with time")
+        try:
+            table = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise MeasureError(f"{path}: unreadable row ({error})")
+    if table.shape[0] < 2 or table.shape[1] != len(header):
+        raise MeasureError(f"{path}: {table.shape} does not fit {len(header)} columns")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: values that are not finite")
+    if np.any(np.diff(table[:, 0]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return {name: table[:, index] for index, name in enumerate(header)}
+
+
+def column(wave, name):
+    if name not in wave:
+        raise MeasureError(f"no vector {name}")
+    return wave[name]
+
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
+def window(wave, start, stop):
+    time = wave["time"]
+    if start < time[0] or stop > time[-1] * (1 + 1e-9) or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run")
+    return (time >= start) & (time <= stop)
+
+
+def integral(time, values, start, stop):
+    """Trapezoidal integral from start to stop, interpolated at both ends."""
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    return np.trapezoid(np.interp(grid, time, values), grid)
+
+
+def mean(time, values, start, stop):
+    return integral(time, values, start, stop) / (stop - start)
+
+
+def crossings(time, values, threshold, rising, start=None, stop=None):
+    """Times at which values cross threshold in one direction, interpolated."""
+    above = values > threshold
+    change = np.nonzero(above[1:] != above[:-1])[0]
+    found = []
+    for index in change:
+        if above[index + 1] != rising:
+            continue
+        slope = values[index + 1] - values[index]
+        fraction = (threshold - values[index]) / slope if slope else 0.0
+        moment = time[index] + fraction * (time[index + 1] - time[index])
+        if (start is None or moment >= start) and (stop is None or moment <= stop):
+            found.append(moment)
+    return found
+
+
+def schmitt_edges(time, values, low, high, start, stop):
+    """Rising edges that pass from below low to above high inside the window."""
+    selected = (time >= start) & (time <= stop)
+    count = 0
+    armed = None
+    for value in values[selected]:
+        if value < low:
+            armed = True
+        elif value > high:
+            if armed:
+                count += 1
+            armed = False
+    return count
+
+
+def time_above(time, values, level, start, stop):
+    """Total time above level, each crossing interpolated."""
+    ups = crossings(time, values, level, True, start, stop)
+    downs = crossings(time, values, level, False, start, stop)
+    if np.interp(start, time, values) > level:
+        ups.insert(0, start)
+    if np.interp(stop, time, values) > level:
+        downs.append(stop)
+    return sum(down - up for up, down in zip(ups, downs))
+
+
+# ------------------------------------------------------------------------------
+# Rectifier figures over a window of whole cycles
+# ------------------------------------------------------------------------------
+
+def rectifier(wave, start, stop):
+    time = wave["time"]
+    window(wave, start, stop)
+
+    power_in = (column(wave, "v(pzt_p)") * column(wave, "i(vmp)")
+                + column(wave, "v(pzt_n)") * column(wave, "i(vmn)"))
+    store_current = column(wave, "i(vmsto)") - column(wave, "i(vmctl)")
+    power_out = column(wave, "v(vsto)") * store_current
+    input_power = mean(time, power_in, start, stop)
+    if input_power <= 0:
+        raise MeasureError(f"no power flows into the electrodes ({input_power:g} W)")
+
+    pass_current = column(wave, "i(vmsto)")
+    forward = integral(time, np.maximum(pass_current, 0.0), start, stop)
+    reverse = integral(time, np.maximum(-pass_current, 0.0), start, stop)
+    if forward <= 0:
+        raise MeasureError("no forward charge through the pass device")
+
+    inside = window(wave, start, stop)
+    drop = column(wave, "v(xdut.vfwr)") - column(wave, "v(vsto)")
+    electrode = np.maximum(column(wave, "v(pzt_p)"), column(wave, "v(pzt_n)"))
+    return {
+        "eff_pct": 100.0 * mean(time, power_out, start, stop) / input_power,
+        "qrev_pct": 100.0 * reverse / forward,
+        "iq_ua": 1e6 * mean(time, column(wave, "i(vmctl)"), start, stop),
+        "vdrop_mv": 1e3 * drop[inside].max(),
+        "vpzt_max_v": electrode[inside].max(),
+    }
+
+
+def gate_edges(wave, start, stop, supply):
+    """Pass turn-on edges (comparator rising) per cycle."""
+    edges = schmitt_edges(wave["time"], column(wave, "v(xdut.cmp)"),
+                          0.3 * supply, 0.7 * supply, start, stop)
+    return edges / ((stop - start) / PERIOD)
+
+
+def whole_cycles(start, stop, origin=0.0):
+    """The longest run of whole cycles, counted from origin, inside start..stop."""
+    first = origin + math.ceil((start - origin) / PERIOD - 1e-9) * PERIOD
+    count = math.floor((stop - first) / PERIOD + 1e-9)
+    if count < 1:
+        raise MeasureError(f"no whole cycle between {start:g} and {stop:g} s")
+    return first, first + count * PERIOD
+
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+
+def harvest(wave, cycles, measured, supply):
+    start, stop = (cycles - measured) * PERIOD, cycles * PERIOD
+    figures = rectifier(wave, start, stop)
+    figures["gate_edges"] = gate_edges(wave, start, stop, supply)
+    return figures
+
+
+def enable_edge(wave, supply, rising, start, stop, what):
+    found = crossings(wave["time"], column(wave, "v(xdut.en)"), 0.5 * supply, rising, start, stop)
+    if not found:
+        raise MeasureError(f"EN did not {what} between {start:g} and {stop:g} s")
+    return found[0]
+
+
+def intermittent(wave, stop_at, restart_at, supply, settle):
+    end = wave["time"][-1]
+    fall = enable_edge(wave, supply, False, stop_at, restart_at, "fall during the stop")
+    rise = enable_edge(wave, supply, True, restart_at, end, "rise after the restart")
+    start, stop = whole_cycles(rise + settle, end, restart_at)
+    figures = rectifier(wave, start, stop)
+    electrode = np.maximum(column(wave, "v(pzt_p)"), column(wave, "v(pzt_n)"))
+    return {
+        "restart_eff_pct": figures["eff_pct"],
+        "restart_qrev_pct": figures["qrev_pct"],
+        "t_disable_ms": 1e3 * (fall - stop_at),
+        "t_enable_us": 1e6 * (rise - restart_at),
+        "t_over_ms": 1e3 * time_above(wave["time"], electrode, GATE_RATING, restart_at, end),
+    }
+
+
+def standby(waves, span, supply):
+    """Worst store current (VSTO plus VCTL) over the stop cases, in nA."""
+    figures = {}
+    for name, wave in waves.items():
+        end = wave["time"][-1]
+        enable_edge(wave, supply, False, wave["time"][0], end - span, "fall before the settled span")
+        drawn = column(wave, "i(vmctl)") - column(wave, "i(vmsto)")
+        figures[f"istore_{name}_na"] = 1e9 * mean(wave["time"], drawn, end - span, end)
+    figures["istore_na"] = max(figures.values())
+    return figures
+
+
+def startup(wave, target, supply, floor=0.25):
+    """Start-up times, and the store voltage at which EN first asserts."""
+    time = wave["time"]
+    store = column(wave, "v(vsto)")
+    charged = crossings(time, store, target, True)
+    if not charged:
+        raise MeasureError(f"the store never reaches {target:g} V")
+    awake = crossings(time, store, floor, True)
+    if not awake:
+        raise MeasureError(f"the store never reaches {floor:g} V")
+    enable_margin = column(wave, "v(xdut.en)") - 0.5 * store
+    enable = crossings(time, enable_margin, 0.0, True, awake[0])
+    if np.interp(awake[0], time, enable_margin) > 0:
+        enable.insert(0, awake[0])
+    if not enable or enable_margin[-1] <= 0:
+        raise MeasureError("EN is not high at the end of the run")
+    switching = crossings(time, column(wave, "v(xdut.cmp)") - 0.5 * store, 0.0, True, enable[-1])
+    if not switching:
+        raise MeasureError("the pass gate never switches after EN rises")
+    return {
+        "t_store_ms": 1e3 * charged[0],
+        "t_enable_ms": 1e3 * enable[-1],
+        "t_switch_ms": 1e3 * switching[0],
+        "t_ready_ms": 1e3 * max(charged[0], enable[-1], switching[0]),
+        "v_enable_v": float(np.interp(enable[0], time, store)),
+    }
+
+
+# ------------------------------------------------------------------------------
+# Command line, run as the post step of a bench
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="measure.py")
+    parser.add_argument("bench", choices=["harvest", "intermittent", "standby", "startup"])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--supply", type=float)
+    parser.add_argument("--cycles", type=int, default=10)
+    parser.add_argument("--measured", type=int, default=4)
+    parser.add_argument("--stop", type=float)
+    parser.add_argument("--restart", type=float)
+    parser.add_argument("--settle", type=float, default=1e-3)
+    parser.add_argument("--span", type=float, default=0.1)
+    parser.add_argument("--cases", default="top,mid,zero")
+    parser.add_argument("--target", type=float, default=2.0)
+    args = parser.parse_args(argv)
+
+    def wave(name):
+        return load(os.path.join(args.dir, name + ".dat"))
+
+    supply = args.supply
+    if supply is None and args.bench != "startup":
+        supply = float(os.environ["SIGNOFF_VDD"])
+    try:
+        if args.bench == "harvest":
+            figures = harvest(wave("harvest"), args.cycles, args.measured, supply)
+        elif args.bench == "intermittent":
+            figures = intermittent(wave("intermittent"), args.stop, args.restart, supply, args.settle)
+        elif args.bench == "standby":
+            waves = {case: wave("standby_" + case) for case in args.cases.split(",")}
+            figures = standby(waves, args.span, supply)
+        else:
+            figures = startup(wave("startup"), args.target, supply)
+    except MeasureError as error:
+        print(f"measure.py {args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

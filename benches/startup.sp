@@ -1,0 +1,47 @@
+* Conveil start-up bench
+
+* ------------------------------------------------------------------------------
+* Block and fixtures
+* ------------------------------------------------------------------------------
+
+.include $ROOT/spice/conveil.spice
+.include $ROOT/benches/fixtures.spice
+
+xdut pzt_p pzt_n vsto vctl 0 vddt tm_discharge tm_force tm_en tm_cmp conveil
+
+* empty 1 uF store, 4.0 V open-circuit peak, no load
+venvelope envelope 0 1
+xpiezo    source_p source_n envelope piezo voc=4.0
+vmp       source_p pzt_p    0
+vmn       source_n pzt_n    0
+
+cstore    store 0     1u
+vmsto     vsto  store 0
+vmctl     store vctl  0
+.ic v(store)=0
+
+* tester side unpowered, as in the field
+vvddt      vddt         0 0
+rdischarge tm_discharge 0 10k
+rforce     tm_force     0 10k
+cen        tm_en        0 1p
+ccmp       tm_cmp       0 1p
+
+* ------------------------------------------------------------------------------
+* Run, figures from the post step
+* ------------------------------------------------------------------------------
+
+* Gear integration, because trapezoidal ringing after a turn-off refires
+* the comparator in simulation (seen at ff_hot 5.0 V).
+.options method=gear
+
+.save v(pzt_p) v(pzt_n) v(vsto) i(vmp) i(vmn) i(vmsto) i(vmctl) v(xdut.vfwr) v(xdut.cmp) v(xdut.en)
+
+.control
+tran 1u 60m 0 10u
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat v(pzt_p) v(pzt_n) v(vsto) v(xdut.cmp) v(xdut.en)
+.endc
+
+.end

@@ -1,0 +1,100 @@
+* Conveil test-mode bench
+
+* ------------------------------------------------------------------------------
+* testmode.sp              Enable fall after the sequencer's discharge step
+* ------------------------------------------------------------------------------
+
+* ------------------------------------------------------------------------------
+* Block and fixtures
+* ------------------------------------------------------------------------------
+
+.include $ROOT/spice/conveil.spice
+.include $ROOT/benches/fixtures.spice
+
+xdut pzt_p pzt_n vsto vctl 0 vddt tm_discharge tm_force tm_en tm_cmp conveil
+
+* Tester vibration at an open-circuit peak of twice the store. It stops at the
+* current zero that ends the lead-in, so the peak nodes hold their charge and the
+* rectifier is quiet while the sequencer runs. A rectifier edge during the
+* clocked part makes ngspice retreat in time, which the Icarus shim reports as
+* an error.
+venvelope envelope 0 pwl(0 1 25m 1 25.001m 0)
+xpiezo    source_p source_n envelope piezo voc={2 * vdd}
+vmp       source_p pzt_p    0
+vmn       source_n pzt_n    0
+
+* store, Kelvin-tied at the capacitor
+cstore    store 0     47u
+rload     store 0     15.6k
+vmsto     vsto  store 0
+vmctl     store vctl  0
+.ic v(store)={vdd}
+
+* ------------------------------------------------------------------------------
+* Tester and sequencer
+* ------------------------------------------------------------------------------
+
+vvddt vddt 0 {vtest}
+
+* The clock runs at 10 Hz through the 25 ms vibration lead-in and at 10 MHz
+* after it, so the lead-in costs no clock events. Reset is held until the fast
+* clock runs. A digital oscillator is used because an analog pulse clock with
+* bridged edges took about 16 times the timepoints.
+vclockrun clock_run 0 pwl(0 0 25m 0 25.000001m 1)
+aclock    clock_run clock_d tester_clock
+.model tester_clock d_osc(cntl_array=[0 1] freq_array=[10 10meg] duty_cycle=0.5
++ init_phase=0 rise_delay=1n fall_delay=1n)
+vreset reset 0 pwl(0 0 25.0002m 0 25.0003m {vtest})
+
+* synchronizer inputs of the sequencer
+cseqen  tm_en  0 5f
+cseqcmp tm_cmp 0 5f
+
+aadc [reset tm_en tm_cmp] [reset_d en_d cmp_d] tester_adc
+.model tester_adc adc_bridge(in_low={0.3 * vtest} in_high={0.7 * vtest})
+
+* The input queue must hold the clock edges of one 10 us step. The default
+* of 128 lost edges and stretched the sequence by a quarter.
+asequencer [clock_d reset_d en_d cmp_d] [discharge_d force_d cmp_pin_d pass_d done_d] sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer"]
++ queue_size=4096 delay=200n
+
+* Icarus cannot step back in time. The pacing source keeps every analog step of
+* the clocked part shorter than the 200 ns output delay, so a sequencer output
+* never cuts a step short and makes ngspice retrace it.
+vpace pace 0 pulse(0 1 25m 1n 1n 199n 400n)
+rpace pace 0 1meg
+
+adac [discharge_d force_d pass_d done_d] [discharge_logic force_logic pass done] tester_dac
+.model tester_dac dac_bridge(out_low=0 out_high={vtest} t_rise=1n t_fall=1n)
+
+* Kit buffers on the tester supply give the shifters a real edge and source.
+xbufdis discharge_logic 0 0 vddt vddt tm_discharge sky130_fd_sc_hd__buf_2
+xbufforce force_logic   0 0 vddt vddt tm_force     sky130_fd_sc_hd__buf_2
+
+* ------------------------------------------------------------------------------
+* Lead-in, then about 300 us clocked
+* ------------------------------------------------------------------------------
+
+* XSPICE devices cut trtol to 1 by default, which slows the lead-in. The
+* bridges and the sequencer are event driven, so the analog default is restored.
+.option xtrtol=7
+
+.save v(tm_discharge) v(tm_force) v(vddt) v(vctl) v(xdut.en) v(pass) v(done)
+
+.control
+tran 1u 25.3m 0 10u
+
+let discharge_share = v(tm_discharge) / v(vddt)
+let enable_share    = v(xdut.en) / v(vctl)
+meas tran t_discharge when discharge_share=0.5 rise=1
+meas tran en_before   find enable_share at=$&t_discharge
+meas tran t_fall      when enable_share=0.5 fall=1 td=$&t_discharge
+let pass_share      = v(pass) / v(vddt)
+meas tran pass_flag   find pass_share at=25.299m
+
+let t_en_fall_us = (t_fall - t_discharge) * 1e6
+print t_en_fall_us en_before pass_flag
+.endc
+
+.end

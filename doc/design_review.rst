@@ -1,0 +1,120 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst        Review findings of the Conveil plan
+.. ----------------------------------------------------------------------------
+
+=============================
+Conveil Design Review Record
+=============================
+
+1 Findings
+==========
+
+The plan was reviewed before circuit work by reading and hand calculation.
+Each finding below names the case that breaks the plan, its severity, the fix
+taken into the design and the bench or run that shows it handled. The first
+eleven findings come from the first review, the last three from a second
+reading of the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A restart at a 5.0 V store conducts passively, so VFWR reaches 6.2 to
+       6.5 V and the converter gates exceed the 5.5 V rating for about 2.6 ms
+       per electrode.
+     - high
+     - The detector's hold node enables the active path on the first passive
+       conduction. Peak diodes are diode_pd2nw_11v0 and an NMOS limiter sits
+       ahead of the level converter.
+     - harvest at 5.0 V (vpzt_max_v), intermittent (t_over_ms)
+   * - R2
+     - A passive rectifier still meets the efficiency bar at ff_hot 5.0 V, and
+       start-up passes with the bias dead.
+     - high
+     - Row active_path on vdrop_mv. The intermittent measurement fails the run
+       when EN does not fall during the stop or rise after the restart, and
+       its window starts after EN plus 1 ms of bias settling. t_ready_ms
+       includes the first pass-gate edge after EN.
+     - harvest, intermittent, startup
+   * - R3
+     - A 10 MHz clock through a 25 ms lead-in takes 1 to 2 million time points
+       per testmode run.
+     - high
+     - The sequencer clock starts after the lead-in. Stops run with a 50 us
+       maximum step. CPU time of each bench is recorded in section 2.
+     - section 2
+   * - R4
+     - An NMOS input pair has no headroom with its inputs at the store.
+     - medium-high
+     - Common-gate first stage with the inputs at the sources. The store is
+       sensed at VCTL, so the input branch current counts in iq_ua.
+     - comparator at tt and at ss_cold 2.0 V
+   * - R5
+     - At ss_cold EN could assert near a 1.3 V store, below the comparator's
+       supply floor, and a starved comparator can hold the pass on.
+     - medium-high
+     - Undervoltage lock-out on EN, releasing below 2.0 V at every corner.
+     - startup
+   * - R6
+     - A 5 pF peak node with a 50 pA sink gives 31 to 44 ms of disable delay at
+       ff_hot 2.0 V.
+     - medium
+     - 7 pF peak nodes, a weak-inversion bias on res_high_po and a nominal
+       delay of at least 100 ms at 2.0 V.
+     - detector_delay at 2.0 and 5.0 V, every corner, 10 mismatch samples
+   * - R7
+     - A peak node parks at the falling threshold once the sink stops, and its
+       first stage draws tens of nanoamps.
+     - medium
+     - Each node has a pull-down switched on by its own first stage.
+     - standby at every corner
+   * - R8
+     - The pass flag latches with no vibration (EN already low at the discharge
+       step) or with a level converter stuck low.
+     - medium
+     - Flag only when EN was high on the clock before the discharge step and
+       falls within 1000 clocks. Two-flop synchronizers on TM_EN and TM_CMP.
+     - sequencer_sim, not built yet (pending)
+   * - R9
+     - ngspice's default gmin of 1 pS per junction reads a 29 pA sink 30% fast.
+     - low
+     - gmin is 1e-15 S in the detector_delay, standby and intermittent decks.
+     - those decks
+   * - R10
+     - A turn-off on the early side leaves VFWR tens of millivolts above the
+       threshold, so the pass fires again every half-cycle.
+     - low
+     - The comparator holds the pass off until VFWR falls below VSTO.
+     - harvest (gate_edges)
+   * - R11
+     - The efficiency budget was set at tt instead of ff_hot 2.0 V.
+     - low
+     - Budget recomputed at ff_hot 2.0 V.
+     - harvest at ff_hot 2.0 V
+   * - S1
+     - A stop with PZT_P near 1.5 V leaves the P node above its threshold
+       after EN falls, and a plain inverter first stage then draws crowbar
+       current from the store with nothing to limit it.
+     - medium
+     - See section 3.
+     - standby (cases mid and zero)
+   * - S2
+     - A chip with an open peak diode passes the self-test, because the hold
+       node alone holds EN high before the discharge step.
+     - medium
+     - The sequencer is to disable the hold node's share of EN after releasing
+       force. Not built yet (pending).
+     - sequencer_sim, not built yet (pending)
+   * - S3
+     - The standby bench stops at the store voltage, where the pass device has
+       almost no voltage across it, so its leakage is not read.
+     - medium
+     - The standby bench also stops near 0 V and holds the row to the largest
+       total store current (VSTO plus VCTL).
+     - standby (case zero)

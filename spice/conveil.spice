@@ -1,0 +1,28 @@
+* ------------------------------------------------------------------------------
+* conveil.spice            Conveil hard block, leaf cells joined
+* ------------------------------------------------------------------------------
+
+.subckt conveil pzt_p pzt_n vsto vctl vss vddt tm_discharge tm_force tm_en tm_cmp
+
+* rectifier path
+xnvc   pzt_p pzt_n vfwr vss                                  nvc
+xdiode vfwr vsto vctl vss cmp en vbulk                       active_diode
+xcmp   vfwr vctl cmp vctl vss en ibias vbulk                 comparator
+
+* gating
+xdet   pzt_p pzt_n vfwr vsto vbulk vctl vss idis discharge force en detector
+xbias  vctl vss en ibias idis                                bias
+
+* test access
+xupdis tm_discharge vddt vctl vss discharge                  level_up
+xupfrc tm_force vddt vctl vss force                          level_up
+xdnen  en vddt vss tm_en                                     level_down
+xdncmp cmp vddt vss tm_cmp                                   level_down
+
+* estimated wire loads between blocks
+cw_vfwr vfwr  vss 200f
+cw_en   en    vss 30f
+cw_cmp  cmp   vss 20f
+cw_bulk vbulk vss 50f
+
+.ends conveil
