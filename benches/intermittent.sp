@@ -43,10 +43,6 @@ ccmp       tm_cmp       0 1p
 * Run, figures from the post step
 * ------------------------------------------------------------------------------
 
-* Gear integration, because trapezoidal ringing after a turn-off refires
-* the comparator in simulation (seen at ff_hot 5.0 V).
-.options method=gear
-
 .save v(pzt_p) v(pzt_n) v(vsto) i(vmp) i(vmn) i(vmsto) i(vmctl) v(xdut.vfwr) v(xdut.cmp) v(xdut.en)
 
 .control

@@ -46,10 +46,6 @@ ccmp       tm_cmp       0 1p
 * Three stops, figures from the post step
 * ------------------------------------------------------------------------------
 
-* Gear integration, because trapezoidal ringing after a turn-off refires
-* the comparator in simulation (seen at ff_hot 5.0 V).
-.options method=gear
-
 .save v(pzt_p) v(pzt_n) i(vmsto) i(vmctl) v(xdut.en)
 
 .control

@@ -15,9 +15,8 @@ xdut pzt_p pzt_n vsto vctl 0 vddt tm_discharge tm_force tm_en tm_cmp conveil
 
 * Tester vibration at an open-circuit peak of twice the store. It stops at the
 * current zero that ends the lead-in, so the peak nodes hold their charge and the
-* rectifier is quiet while the sequencer runs. A rectifier edge during the
-* clocked part makes ngspice retreat in time, which the Icarus shim reports as
-* an error.
+* rectifier is quiet while the sequencer runs. One electrode then rests at its
+* peak, as after a stop in the field.
 venvelope envelope 0 pwl(0 1 25m 1 25.001m 0)
 xpiezo    source_p source_n envelope piezo voc={2 * vdd}
 vmp       source_p pzt_p    0

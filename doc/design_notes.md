@@ -1,0 +1,94 @@
+# Conveil Design Notes
+
+Each entry records a design failure met while building the first cut: what
+failed, its cause and the fix taken.
+
+## 1 Rectifier path
+
+1. **Hold-off latch never released the pass.** A latch armed while VFWR was
+   well below VSTO and cleared by the comparator decision collapsed before the
+   decision could hold itself, so the pass never turned on. A 200 fF delay on
+   the disarm path did not cure the race. The latch was replaced by switched
+   turn-on hysteresis: while the pass is off the reference branch carries four
+   times its current and the VCTL-side sink drops to a tenth, which moves the
+   turn-on point to 87 to 111 mV on a 20 mV/ms ramp.
+2. **Hysteresis too small.** Seven times more reference current alone gave
+   only 52 mV, because n kT/q is about 26 mV in these devices. The fix was the
+   combination of ratios given above.
+3. **Turn-off point moved with the store voltage** (+4 mV at 2.0 V, +12 mV at
+   3.3 V). The NMOS-input second stage tripped with its input near 0.8 V, so
+   the two first-stage devices ran at different drain voltages. A PMOS-input
+   second stage against a 12 nA limiter trips near VCTL - Vsg, and the
+   first-stage widths (36 um on VFWR, 40 um on VCTL) were then set for a
+   turn-off point of about +3.7 mV.
+4. **Chatter at turn-off** (4.5 to 6 turn-on edges per cycle at 2.0 V). The
+   VCTL-side sink was switched from a slow internal node, so the on-state sink
+   outlived the pass, and the decision node was held only by a 12 nA limiter
+   that the gate edges kicked. The switch now takes a faster copy of the
+   decision, and a long keeper holds the decision node low.
+5. **Refire after turn-off at ff_hot 5.0 V** in one of four cycles of a
+   block-level run, with node voltages alternating in sign from one time step
+   to the next, which points to trapezoidal ringing in the simulator. Gear
+   integration cleared it there, but in the whole-block decks Gear stopped
+   the ss_cold harvest at 8.8 ms and the tt standby run at EN fall with a time
+   step too small, where the trapezoidal method runs. The decks stay on the
+   trapezoidal method, and harvest prints the turn-on edges per cycle
+   (gate_edges) so that a refire shows.
+6. **A DC sweep of the trip point meant nothing** with the pass device loading
+   VFWR. The comparator bench takes the trip point and the delay from two ramp
+   slopes instead.
+
+## 2 Detector
+
+1. **Convergence of the peak diodes.** The diode_pd2nw_11v0 model has almost
+   no series resistance, and with a voltage source or a microamp resistive load
+   in its current path ngspice stopped with a time step too small. The peak
+   diodes are 3 x 3 um, the detector bench drives the electrodes from Norton
+   sources, and the node pull-down is limited to tens of nanoamps.
+2. **Well junction stand-in.** A diode_pw2nd_11v0 used to model the n-well to
+   substrate junction of the peak node also broke convergence. A pd2nw diode
+   with its anode at VSS stands in for it.
+3. **First node pull-down too strong.** A 0.42/8 NMOS (about 10 uA) fought the
+   peak diode at every restart and loaded the electrode. It was replaced by a
+   diode-connected 0.42/20 NMOS in series with a switch.
+4. **No model bin at L = 50 um.** The kit's g5v0d10v5 models stop at 20 um, so
+   longer devices are series stacks.
+5. **Mismatch sample failed on an ideal store source.** One mismatch sample at
+   5.0 V stopped with a time step too small on the VSTO source. The detector
+   bench now feeds VSTO through 100 ohm.
+
+## 3 Bias, level shifters and sequencer
+
+1. **Bias current rose with the supply.** ibias rose 30% from 2 to 5 V at tt
+   because the thick-oxide PMOS mirrors change their current with drain
+   voltage in weak inversion, and longer devices did not help. A wide
+   drain-side device in series with every mirror device (a cascode sharing the
+   gate) brought the rise to 5% for ibias and 7% for idis.
+2. **Bias start-up stalled on a slow supply ramp** at ss_cold 2.0 V. The start
+   node was coupled up through the large gate of the kick device and charged
+   by leakage, so the kick turned off before the core ran, which then started
+   at 48.5 ms on leakage alone. A small kick device, a separate long current
+   limit gated by ENB and an off NMOS holding the start node low brought the
+   start to 13.4 ms.
+3. **No model bin at L = 100 um** in level_up. Every length is now 20 um or
+   less.
+4. **level_up pull-up always on.** The field-default pull-up drew 240 to
+   310 nA at 5 V whenever VDDT was up. It is now gated by the latch, so the
+   idle current is 0.3 to 7 nA.
+5. **Test-mode clock too expensive.** An analog pulse clock through an
+   adc_bridge took 71,040 time points for 400 us and lost edges. A digital
+   d_osc took 4,305 points with the right count.
+6. **d_cosim dropped clock edges** with its default input queue of 128, and
+   the discharge step came about 19 us late. The queue is 4096.
+7. **Time reversal in the Icarus link.** A sequencer output that cut an analog
+   step short made ngspice retrace a step the sequencer had already passed. A
+   200 ns output delay and a pacing source that keeps every clocked step below
+   it removed the errors.
+
+## 4 Whole block
+
+1. **Floating piezo stalled the simulator.** The piezo model is a current
+   source with its capacitance and no path to ground, so the common mode of the
+   electrodes was set only by junction leakage, and ngspice stopped with a time
+   step too small once the detector switched. The fixture now has 1 Gohm from
+   each electrode to ground for the element's insulation.
