@@ -1,6 +1,10 @@
 * Conveil harvest bench
 
 * ------------------------------------------------------------------------------
+* harvest.sp               Efficiency, reverse charge and store current
+* ------------------------------------------------------------------------------
+
+* ------------------------------------------------------------------------------
 * Block and fixtures
 * ------------------------------------------------------------------------------
 

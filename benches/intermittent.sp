@@ -1,6 +1,10 @@
 * Conveil intermittent vibration bench
 
 * ------------------------------------------------------------------------------
+* intermittent.sp          Stop and restart of the whole block
+* ------------------------------------------------------------------------------
+
+* ------------------------------------------------------------------------------
 * Block and fixtures
 * ------------------------------------------------------------------------------
 

@@ -1,6 +1,10 @@
 * Conveil standby bench
 
 * ------------------------------------------------------------------------------
+* standby.sp               Store current after vibration stops
+* ------------------------------------------------------------------------------
+
+* ------------------------------------------------------------------------------
 * Block and fixtures
 * ------------------------------------------------------------------------------
 

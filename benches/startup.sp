@@ -1,6 +1,10 @@
 * Conveil start-up bench
 
 * ------------------------------------------------------------------------------
+* startup.sp               Start-up from an empty store
+* ------------------------------------------------------------------------------
+
+* ------------------------------------------------------------------------------
 * Block and fixtures
 * ------------------------------------------------------------------------------
 

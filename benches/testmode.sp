@@ -14,7 +14,7 @@
 xdut pzt_p pzt_n vsto vctl 0 vddt tm_discharge tm_force tm_en tm_cmp conveil
 
 * Tester vibration at an open-circuit peak of twice the store. It stops at the
-* current zero that ends the lead-in, so the peak nodes hold their charge and the
+* current zero that ends the vibration lead-in, so the peak nodes hold their charge and the
 * rectifier is quiet while the sequencer runs. One electrode then rests at its
 * peak, as after a stop in the field.
 venvelope envelope 0 pwl(0 1 25m 1 25.001m 0)
@@ -36,7 +36,7 @@ vmctl     store vctl  0
 vvddt vddt 0 {vtest}
 
 * The clock runs at 10 Hz through the 25 ms vibration lead-in and at 10 MHz
-* after it, so the lead-in costs no clock events. Reset is held until the fast
+* after it, so the vibration lead-in costs no clock events. Reset is held until the fast
 * clock runs. A digital oscillator is used because an analog pulse clock with
 * bridged edges took about 16 times the timepoints.
 vclockrun clock_run 0 pwl(0 0 25m 0 25.000001m 1)
@@ -75,7 +75,7 @@ xbufforce force_logic   0 0 vddt vddt tm_force     sky130_fd_sc_hd__buf_2
 * Lead-in, then about 300 us clocked
 * ------------------------------------------------------------------------------
 
-* XSPICE devices cut trtol to 1 by default, which slows the lead-in. The
+* XSPICE devices cut trtol to 1 by default, which slows the vibration lead-in. The
 * bridges and the sequencer are event driven, so the analog default is restored.
 .option xtrtol=7
 

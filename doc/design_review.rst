@@ -46,7 +46,7 @@ reading of the plan and the specification.
      - A 10 MHz clock through a 25 ms lead-in takes 1 to 2 million time points
        per testmode run.
      - high
-     - The sequencer clock starts after the lead-in. Stops run with a 50 us
+     - The sequencer clock starts after the vibration lead-in. Stops run with a 50 us
        maximum step. CPU time of each bench is recorded in section 2.
      - section 2
    * - R4
@@ -102,14 +102,17 @@ reading of the plan and the specification.
        after EN falls, and a plain inverter first stage then draws crowbar
        current from the store with nothing to limit it.
      - medium
-     - See section 3.
-     - standby (cases mid and zero)
+     - Each first stage is pulled up from the bias, which is off while EN is
+       low, so a node held at any voltage draws nothing. A node lifted slowly
+       from low to 0.7 to 0.95 V still draws up to 0.67 uA through its input
+       NMOS and keeper. Open.
+     - standby (cases mid and zero); the slow lift is pending
    * - S2
      - A chip with an open peak diode passes the self-test, because the hold
        node alone holds EN high before the discharge step.
      - medium
      - The sequencer is to disable the hold node's share of EN after releasing
-       force. Not built yet (pending).
+       force and require EN from the two peak nodes alone. Not built yet.
      - sequencer_sim, not built yet (pending)
    * - S3
      - The standby bench stops at the store voltage, where the pass device has
@@ -118,3 +121,58 @@ reading of the plan and the specification.
      - The standby bench also stops near 0 V and holds the row to the largest
        total store current (VSTO plus VCTL).
      - standby (case zero)
+
+2 Run Time
+==========
+
+Finding R3 asks for the CPU time of every bench. The table below gives the
+user CPU seconds of one ``signoff sim signoff/conveil.toml BENCH --corner tt``
+run of each bench on the schematic, as timed by the shell on this machine
+(one ngspice thread a run, about 2 s of each being the sign-off overhead).
+The budget column is the plan's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 30 30
+
+   * - Bench
+     - Runs in CI
+     - CPU of one tt run
+     - Budget
+   * - harvest
+     - 20
+     - 32 s (3.3 V store)
+     - 90 s
+   * - intermittent
+     - 3
+     - 162 s
+     - 5 min
+   * - standby
+     - 3
+     - 233 s (three stops)
+     - 3 min
+   * - detector_delay
+     - 26
+     - 40 to 44 s
+     - 60 s
+   * - startup
+     - 3
+     - 13 to 23 s
+     - 60 s
+   * - testmode
+     - 6
+     - 34 s to the point where the 2.0 V run stops
+     - 60 s
+   * - bias_startup
+     - 6
+     - 2 s
+     - 10 s
+   * - comparator
+     - 3
+     - 32 s
+     - not budgeted
+
+The standby bench runs three stops in one deck and exceeds its budget by a
+third. The whole-block runs at ss_cold take several times their tt time
+(a harvest run at 2.0 V took more than 5 CPU minutes), which sets the wall
+time of CI. CI_WALL_TIME

@@ -32,13 +32,35 @@ reaches the detector through level shifters.
 ## 1 Results
 
 The figures below come from the schematic (xschem netlists with estimated
-wire loads), simulated by `signoff sim signoff/conveil.toml BENCH --corner tt`
-at the typical corner (3.3 V store unless stated, 27 C). No block is drawn
-yet, so no figure comes from an extracted layout. Figures at the slow and fast
-corners are printed by the CI run and open items are listed in
-`signoff/pending`.
+wire loads) in one `signoff run signoff/conveil.toml` of the first cut, whose
+report is written to `build/signoff/conveil/report.json`. No block is drawn
+yet, so no figure comes from an extracted layout or from the model. Open
+items are listed in `signoff/pending`, which CI prints.
 
-RESULTS_TABLE
+The rows of the specification at the typical corner are listed below,
+each with the bench run that produced its figure. The tt column is the
+schematic at 27 C. The corners column gives the lowest and highest figure over
+the three corners where every run finished, and the pending list names the
+runs that did not.
+
+| Row | Limit | tt | Corners | Run |
+|---|---|---|---|---|
+| Efficiency, store 2.0 V | at least 75% | 96.0% | 95.9 to 96.4% | harvest, vdd 2.0 |
+| Efficiency, store 3.3 V | at least 75% | 97.1% | 96.9 to 97.4% | harvest, vdd 3.3 |
+| Efficiency, 2.0 V, 10 mismatch samples | at least 75% | 95.97 to 96.07% | tt only | harvest, vdd 2.0, samples |
+| Reverse charge per cycle | at most 2% | 0.024% (2.0 V) | up to 0.13% | harvest |
+| Store current while harvesting, 3.3 V | at most 3 uA | 0.24 uA | tt only | harvest, vdd 3.3 |
+| Standby store current, 3.3 V | at most 50 nA | 0.056 nA | 1.68 nA at ff_hot | standby, worst of three stops |
+| Disable delay, 2.0 V and 5.0 V | 40 ms to 2 s | 184 ms, 711 ms | 144 to 903 ms | detector_delay |
+| Start-up from an empty 1 uF store | at most 50 ms | 15.7 ms | 10.9 to 17.4 ms | startup |
+| Test mode, EN fall after discharge | at most 100 us | no figure | no figure | testmode (pending) |
+| Whole circuit after a stop and restart | at least 75% | 97.9% | 97.9 to 99.0% | intermittent |
+| Bias start-up, 2.0 V and 5.0 V | at most 1000 us | 17.8 us, 12.3 us | 9.6 to 24.2 us | bias_startup |
+| Lock-out release (project row) | 1.5 to 2.0 V | 1.59 V | 1.19 to 1.93 V | startup |
+| Model against transistors | at most 3 pp | not built | | model (pending) |
+
+The stretch rows read 0.056 nA of standby at tt (goal 0.1 nA) and 96.7%
+efficiency at a 2.5 V store (goal 85%).
 
 ## 2 Tools
 

@@ -56,6 +56,32 @@ failed, its cause and the fix taken.
 5. **Mismatch sample failed on an ideal store source.** One mismatch sample at
    5.0 V stopped with a time step too small on the VSTO source. The detector
    bench now feeds VSTO through 100 ohm.
+6. **EN asserted from a 0.5 V store.** In the start-up bench EN followed the
+   store from about 0.5 V at tt and the comparator switched the pass at 1 V,
+   below its own minimum supply. The diode-stack sense of the lock-out reads
+   released in weak inversion below about 0.6 V, because its mirrored current
+   falls more slowly with VCTL than the reference pull-up, and the EN latch
+   kept that state as the store rose. A clamp that holds EN, the sense node
+   and the lock-out output low while the store is below about 0.7 V was
+   added, and the reference pull-up is gated by EN so that it draws nothing
+   outside evaluation. The release is now 1.59 V at tt, 1.93 V at ss_cold and
+   1.19 V at ff_hot (startup bench).
+7. **The lock-out sense node followed a fast store ramp** through the gate
+   capacitance of the sense devices (0.26 V at a 0.3 V store). Small MIM
+   capacitors to VSS on the sense node and from VCTL on the lock-out node
+   hold them.
+8. **EN reached 30% of the store at 0.25 V at ss_cold**, coupled through the
+   gate of a long PMOS switch driven by EN. The switch was made short, and
+   100 fF on EN outweighs the coupling of the enable inputs.
+9. **Hold PMOS leakage.** The L = 0.5 um replica PMOS leaked about 100 nA into
+   the hold node at ff_hot, so leakage rather than the 70 pA sink set the hold
+   time. It is now 2/2.
+10. **First-stage current with EN low is not limited yet.** When a peak node
+    starts low and its electrode lifts it slowly to 0.7 to 0.95 V and holds it
+    there, the input NMOS fights the keeper PMOS and draws up to 0.67 uA from
+    VCTL. A keeper fed from a replica of an NMOS's off-state leakage was tried,
+    but its runs stalled in ngspice and the start-up bench aborted at ss_cold,
+    so it was not taken. The case stays open.
 
 ## 3 Bias, level shifters and sequencer
 
@@ -92,3 +118,8 @@ failed, its cause and the fix taken.
    electrodes was set only by junction leakage, and ngspice stopped with a time
    step too small once the detector switched. The fixture now has 1 Gohm from
    each electrode to ground for the element's insulation.
+2. **Test-mode run stops after the discharge step.** The vibration lead-in ends at a
+   current zero, where one electrode rests at its peak, and the discharge
+   step then pulls that electrode's peak node to VSS through its forward
+   peak diode. ngspice stops there with a time step too small at tt. The same
+   deck runs at ff_hot. This is open.
