@@ -55,7 +55,7 @@ test: tests signoff
 	@echo "pending items:"; cat signoff/pending
 
 harvest: all
-	signoff sim signoff/conveil.toml harvest --corner tt
+	signoff sim signoff/conveil.toml harvest --corner tt --at vdd=3.3 --samples 0
 
 clean:
 	rm -rf $(BUILD)

@@ -74,8 +74,8 @@ model and the bench measurements use numpy, scipy and pytest, which
 
 ## 3 Use
 
-The main job, a harvest run at the typical corner that prints the efficiency
-(eff_pct, with reverse charge, store current and drop):
+The main job, a harvest run at the typical corner (3.3 V store) that prints
+the efficiency (eff_pct, with reverse charge, store current and drop):
 
 ```
 make harvest
