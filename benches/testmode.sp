@@ -58,9 +58,10 @@ asequencer [clock_d reset_d en_d cmp_d] [discharge_d force_d cmp_pin_d pass_d do
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer"]
 + queue_size=4096 delay=200n
 
-* Icarus cannot step back in time. The pacing source keeps every analog step of
-* the clocked part shorter than the 200 ns output delay, so a sequencer output
-* never cuts a step short and makes ngspice retrace it.
+* Icarus cannot step back in time. The pacing source adds a breakpoint every
+* 200 ns of the clocked part to keep analog steps near the 200 ns output delay,
+* so that a sequencer output rarely cuts a step short. Steps of up to 821 ns
+* were still seen.
 vpace pace 0 pulse(0 1 25m 1n 1n 199n 400n)
 rpace pace 0 1meg
 

@@ -118,8 +118,17 @@ failed, its cause and the fix taken.
    electrodes was set only by junction leakage, and ngspice stopped with a time
    step too small once the detector switched. The fixture now has 1 Gohm from
    each electrode to ground for the element's insulation.
-2. **Test-mode run stops after the discharge step.** The vibration lead-in ends at a
-   current zero, where one electrode rests at its peak, and the discharge
-   step then pulls that electrode's peak node to VSS through its forward
-   peak diode. ngspice stops there with a time step too small at tt. The same
-   deck runs at ff_hot. This is open.
+2. **Test-mode run stops after the discharge step.** At 2.0 V ngspice stops
+   with a time step too small at 25.061 ms, just after the discharge step,
+   and at 5.0 V the run sticks at the clock start. During the clocked part
+   the ammeter current in series with the floating 0.2 uF source jumps by
+   0.24 uA from step to step, which is more than its tolerance once the step
+   shrinks, so the step collapses. Without the ammeters the run no longer
+   stops there but stalls at or after the discharge, also when the
+   vibration ends with both electrodes near 0 V. 100 ohm in series with each
+   electrode or Gear integration carries the run through the force phase
+   but not past the discharge. The pacing source also fails to keep every
+   step under the 200 ns output delay (821 ns steps were seen). One
+   suspect not yet checked is the comparator sitting at its switching point
+   with EN high, since VFWR rests 26 mV above the store at the discharge.
+   This is open.
