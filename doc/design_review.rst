@@ -175,4 +175,8 @@ The budget column is the plan's.
 The standby bench runs three stops in one deck and exceeds its budget by a
 third. The whole-block runs at ss_cold take several times their tt time
 (a harvest run at 2.0 V took more than 5 CPU minutes), which sets the wall
-time of CI. CI_WALL_TIME
+time of CI. One run of ``.ci/run`` on a clean
+clone took 40 min of wall time and 131 CPU minutes on 8 cores. Two testmode
+runs at 5.0 V hang at the clock start and reach the 30 min limit of a run,
+so they set that wall time, and the 30 min aim of CI is missed until the
+testmode bench runs.
