@@ -14,9 +14,9 @@
 xdut pzt_p pzt_n vsto vctl 0 vddt tm_discharge tm_force tm_en tm_cmp conveil
 
 * Tester vibration at an open-circuit peak of twice the store. It stops at the
-* current zero that ends the vibration lead-in, so the peak nodes hold their charge and the
-* rectifier is quiet while the sequencer runs. One electrode then rests at its
-* peak, as after a stop in the field.
+* current zero that ends the vibration lead-in, so the peak nodes hold their
+* charge and the rectifier is quiet while the sequencer runs. One electrode
+* then rests at its peak, as after a stop in the field.
 venvelope envelope 0 pwl(0 1 25m 1 25.001m 0)
 xpiezo    source_p source_n envelope piezo voc={2 * vdd}
 vmp       source_p pzt_p    0
@@ -36,8 +36,8 @@ vmctl     store vctl  0
 vvddt vddt 0 {vtest}
 
 * The clock runs at 10 Hz through the 25 ms vibration lead-in and at 10 MHz
-* after it, so the vibration lead-in costs no clock events. Reset is held until the fast
-* clock runs. A digital oscillator is used because an analog pulse clock with
+* after it, so the vibration lead-in costs no clock events. Reset is held
+* until the fast clock runs. A digital oscillator is used because an analog pulse clock with
 * bridged edges took about 16 times the timepoints.
 vclockrun clock_run 0 pwl(0 0 25m 0 25.000001m 1)
 aclock    clock_run clock_d tester_clock
@@ -76,8 +76,9 @@ xbufforce force_logic   0 0 vddt vddt tm_force     sky130_fd_sc_hd__buf_2
 * Lead-in, then about 300 us clocked
 * ------------------------------------------------------------------------------
 
-* XSPICE devices cut trtol to 1 by default, which slows the vibration lead-in. The
-* bridges and the sequencer are event driven, so the analog default is restored.
+* XSPICE devices cut trtol to 1 by default, which slows the vibration
+* lead-in. The bridges and the sequencer are event driven, so the analog
+* default is restored.
 .option xtrtol=7
 
 .save v(tm_discharge) v(tm_force) v(vddt) v(vctl) v(xdut.en) v(pass) v(done)
