@@ -15,12 +15,13 @@ xdut pzt_p pzt_n vsto vctl 0 vddt tm_discharge tm_force tm_en tm_cmp conveil
 
 * piezo at an open-circuit peak of twice the store
 venvelope envelope 0 1
-xpiezo    source_p source_n envelope piezo voc={2 * vdd}
-vmp       source_p pzt_p    0
-vmn       source_n pzt_n    0
+xpiezo    pzt_p pzt_n envelope piezo voc={2 * vdd}
 
-* store, Kelvin-tied at the capacitor
-cstore    store 0     47u
+* Store, Kelvin-tied at the capacitor. The 50 mohm ESR keeps the companion
+* conductance of the 47 uF capacitor finite at nanosecond steps, where the
+* ammeters in series with it otherwise cannot be resolved.
+cstore    store esr   47u
+resr      esr   0     50m
 rload     store 0     15.6k
 vmsto     vsto  store 0
 vmctl     store vctl  0
@@ -37,13 +38,17 @@ ccmp      tm_cmp       0 1p
 * Ten cycles, the last four measured by the post step
 * ------------------------------------------------------------------------------
 
-.save v(pzt_p) v(pzt_n) v(vsto) i(vmp) i(vmn) i(vmsto) i(vmctl) v(xdut.vfwr) v(xdut.cmp) v(xdut.en)
+* The trapezoidal method rings on the floating piezo capacitance and pumps a
+* resting electrode, so it is damped towards backward Euler.
+.options xmu=0.45
+
+.save v(envelope) v(pzt_p) v(pzt_n) v(vsto) i(vmsto) i(vmctl) v(xdut.vfwr) v(xdut.cmp) v(xdut.en)
 
 .control
 tran 1u 125m 0 10u
 set wr_singlescale
 set wr_vecnames
-wrdata harvest.dat v(pzt_p) v(pzt_n) v(vsto) i(vmp) i(vmn) i(vmsto) i(vmctl) v(xdut.vfwr) v(xdut.cmp) v(xdut.en)
+wrdata harvest.dat v(envelope) v(pzt_p) v(pzt_n) v(vsto) i(vmsto) i(vmctl) v(xdut.vfwr) v(xdut.cmp) v(xdut.en)
 .endc
 
 .end

@@ -19,13 +19,14 @@ xdut pzt_p pzt_n vsto vctl 0 vddt tm_discharge tm_force tm_en tm_cmp conveil
 .param tstop    = {5.5 / 80}
 .param trestart = {182 / 80}
 
-venvelope envelope 0 pwl(0 1 {tstop} 1 {tstop + 1u} 0 {trestart} 0 {trestart + 1u} 1)
-xpiezo    source_p source_n envelope piezo voc={2 * vdd}
-vmp       source_p pzt_p    0
-vmn       source_n pzt_n    0
+venvelope envelope 0 pwl(0 1 {tstop} 1 {tstop + 100u} 0 {trestart} 0 {trestart + 100u} 1)
+xpiezo    pzt_p pzt_n envelope piezo voc={2 * vdd}
 
-* store, with its load switched off while stopped
-cstore    store 0     47u
+* Store, with its load switched off while stopped. The 50 mohm ESR keeps the
+* companion conductance of the 47 uF capacitor finite at nanosecond steps,
+* where the ammeters in series with it otherwise cannot be resolved.
+cstore    store esr   47u
+resr      esr   0     50m
 rload     store loaded 15.6k
 sload     loaded 0 envelope 0 loadswitch
 .model loadswitch sw vt=0.5 vh=0.1 ron=1 roff=1e12
@@ -47,13 +48,17 @@ ccmp       tm_cmp       0 1p
 * Run, figures from the post step
 * ------------------------------------------------------------------------------
 
-.save v(pzt_p) v(pzt_n) v(vsto) i(vmp) i(vmn) i(vmsto) i(vmctl) v(xdut.vfwr) v(xdut.cmp) v(xdut.en)
+* The trapezoidal method rings on the floating piezo capacitance and pumps a
+* resting electrode, so it is damped towards backward Euler.
+.options xmu=0.45
+
+.save v(envelope) v(pzt_p) v(pzt_n) v(vsto) i(vmsto) i(vmctl) v(xdut.vfwr) v(xdut.cmp) v(xdut.en)
 
 .control
 tran 2u 2.4 0 50u
 set wr_singlescale
 set wr_vecnames
-wrdata intermittent.dat v(pzt_p) v(pzt_n) v(vsto) i(vmp) i(vmn) i(vmsto) i(vmctl) v(xdut.vfwr) v(xdut.cmp) v(xdut.en)
+wrdata intermittent.dat v(envelope) v(pzt_p) v(pzt_n) v(vsto) i(vmsto) i(vmctl) v(xdut.vfwr) v(xdut.cmp) v(xdut.en)
 .endc
 
 .end

@@ -13,6 +13,14 @@ FREQUENCY = 80.0
 PERIOD = 1.0 / FREQUENCY
 GATE_RATING = 5.5
 
+# piezo fixture, as in fixtures.spice
+PIEZO_CAPACITANCE = 0.2e-6
+INSULATION = 1e9
+
+# store of the harvest and intermittent benches
+STORE_CAPACITANCE = 47e-6
+STORE_LOAD = 15.6e3
+
 
 class MeasureError(Exception):
     pass
@@ -116,17 +124,49 @@ def time_above(time, values, level, start, stop):
 # Rectifier figures over a window of whole cycles
 # ------------------------------------------------------------------------------
 
-def rectifier(wave, start, stop):
+def source_current(time, voc, envelope):
+    """Current of the piezo fixture's own source, into PZT_P."""
+    omega = 2 * math.pi * FREQUENCY
+    return omega * PIEZO_CAPACITANCE * voc * np.sin(omega * time) * envelope
+
+
+def input_energy(wave, voc, start, stop, insulation=INSULATION):
+    """Energy into the electrodes: the source's own energy, less the change of
+    the energy in Cp and the loss in the element's insulation."""
+    time = wave["time"]
+    plus = column(wave, "v(pzt_p)")
+    minus = column(wave, "v(pzt_n)")
+    across = plus - minus
+    current = source_current(time, voc, column(wave, "v(envelope)"))
+    delivered = integral(time, current * across, start, stop)
+    edges = np.interp([start, stop], time, across)
+    stored = 0.5 * PIEZO_CAPACITANCE * (edges[1] ** 2 - edges[0] ** 2)
+    leaked = integral(time, (plus ** 2 + minus ** 2) / insulation, start, stop)
+    return delivered - stored - leaked
+
+
+def output_energy(wave, start, stop, capacitance=STORE_CAPACITANCE, load=STORE_LOAD):
+    """Energy into the load and the store capacitor, from the store voltage."""
+    time = wave["time"]
+    store = column(wave, "v(vsto)")
+    edges = np.interp([start, stop], time, store)
+    return (integral(time, store ** 2 / load, start, stop)
+            + 0.5 * capacitance * (edges[1] ** 2 - edges[0] ** 2))
+
+
+def rectifier(wave, start, stop, voc, supply):
     time = wave["time"]
     window(wave, start, stop)
 
-    power_in = (column(wave, "v(pzt_p)") * column(wave, "i(vmp)")
-                + column(wave, "v(pzt_n)") * column(wave, "i(vmn)"))
-    store_current = column(wave, "i(vmsto)") - column(wave, "i(vmctl)")
-    power_out = column(wave, "v(vsto)") * store_current
-    input_power = mean(time, power_in, start, stop)
-    if input_power <= 0:
-        raise MeasureError(f"no power flows into the electrodes ({input_power:g} W)")
+    # A failed operating point starts the run from an empty store.
+    store_level = mean(time, column(wave, "v(vsto)"), start, stop)
+    if abs(store_level - supply) > 0.1 * supply:
+        raise MeasureError(f"the store sits at {store_level:.3g} V, not at its {supply:g} V set point")
+
+    energy_in = input_energy(wave, voc, start, stop)
+    if energy_in <= 0:
+        raise MeasureError(f"no energy flows into the electrodes ({energy_in:g} J)")
+    energy_out = output_energy(wave, start, stop)
 
     pass_current = column(wave, "i(vmsto)")
     forward = integral(time, np.maximum(pass_current, 0.0), start, stop)
@@ -138,7 +178,7 @@ def rectifier(wave, start, stop):
     drop = column(wave, "v(xdut.vfwr)") - column(wave, "v(vsto)")
     electrode = np.maximum(column(wave, "v(pzt_p)"), column(wave, "v(pzt_n)"))
     return {
-        "eff_pct": 100.0 * mean(time, power_out, start, stop) / input_power,
+        "eff_pct": 100.0 * energy_out / energy_in,
         "qrev_pct": 100.0 * reverse / forward,
         "iq_ua": 1e6 * mean(time, column(wave, "i(vmctl)"), start, stop),
         "vdrop_mv": 1e3 * drop[inside].max(),
@@ -166,9 +206,9 @@ def whole_cycles(start, stop, origin=0.0):
 # Benches
 # ------------------------------------------------------------------------------
 
-def harvest(wave, cycles, measured, supply):
+def harvest(wave, cycles, measured, supply, voc):
     start, stop = (cycles - measured) * PERIOD, cycles * PERIOD
-    figures = rectifier(wave, start, stop)
+    figures = rectifier(wave, start, stop, voc, supply)
     figures["gate_edges"] = gate_edges(wave, start, stop, supply)
     return figures
 
@@ -180,12 +220,12 @@ def enable_edge(wave, supply, rising, start, stop, what):
     return found[0]
 
 
-def intermittent(wave, stop_at, restart_at, supply, settle):
+def intermittent(wave, stop_at, restart_at, supply, settle, voc):
     end = wave["time"][-1]
     fall = enable_edge(wave, supply, False, stop_at, restart_at, "fall during the stop")
     rise = enable_edge(wave, supply, True, restart_at, end, "rise after the restart")
     start, stop = whole_cycles(rise + settle, end, restart_at)
-    figures = rectifier(wave, start, stop)
+    figures = rectifier(wave, start, stop, voc, supply)
     electrode = np.maximum(column(wave, "v(pzt_p)"), column(wave, "v(pzt_n)"))
     return {
         "restart_eff_pct": figures["eff_pct"],
@@ -196,14 +236,20 @@ def intermittent(wave, stop_at, restart_at, supply, settle):
     }
 
 
-def standby(waves, span, supply):
-    """Worst store current (VSTO plus VCTL) over the stop cases, in nA."""
+def standby(waves, span, supply, returned_limit=1e-12):
+    """Worst store draw (VCTL plus any current drawn through VSTO) over the stop
+    cases, in nA. A current returned into the store voids the run."""
     figures = {}
     for name, wave in waves.items():
-        end = wave["time"][-1]
-        enable_edge(wave, supply, False, wave["time"][0], end - span, "fall before the settled span")
+        time = wave["time"]
+        end = time[-1]
+        enable_edge(wave, supply, False, time[0], end - span, "fall before the settled span")
+        returned = mean(time, column(wave, "i(vmsto)"), end - span, end)
+        if returned > returned_limit:
+            raise MeasureError(f"stop {name}: {1e9 * returned:.3g} nA flows back into the "
+                               "store while the source is stopped")
         drawn = column(wave, "i(vmctl)") - column(wave, "i(vmsto)")
-        figures[f"istore_{name}_na"] = 1e9 * mean(wave["time"], drawn, end - span, end)
+        figures[f"istore_{name}_na"] = 1e9 * mean(time, drawn, end - span, end)
     figures["istore_na"] = max(figures.values())
     return figures
 
@@ -253,6 +299,7 @@ def main(argv=None):
     parser.add_argument("--span", type=float, default=0.1)
     parser.add_argument("--cases", default="top,mid,zero")
     parser.add_argument("--target", type=float, default=2.0)
+    parser.add_argument("--voc", type=float, help="open-circuit peak, default twice the store")
     args = parser.parse_args(argv)
 
     def wave(name):
@@ -261,11 +308,13 @@ def main(argv=None):
     supply = args.supply
     if supply is None and args.bench != "startup":
         supply = float(os.environ["SIGNOFF_VDD"])
+    voc = args.voc if args.voc is not None else (2 * supply if supply else None)
     try:
         if args.bench == "harvest":
-            figures = harvest(wave("harvest"), args.cycles, args.measured, supply)
+            figures = harvest(wave("harvest"), args.cycles, args.measured, supply, voc)
         elif args.bench == "intermittent":
-            figures = intermittent(wave("intermittent"), args.stop, args.restart, supply, args.settle)
+            figures = intermittent(wave("intermittent"), args.stop, args.restart, supply,
+                                   args.settle, voc)
         elif args.bench == "standby":
             waves = {case: wave("standby_" + case) for case in args.cases.split(",")}
             figures = standby(waves, args.span, supply)

@@ -26,9 +26,7 @@ xdut pzt_p pzt_n vsto vctl 0 vddt tm_discharge tm_force tm_en tm_cmp conveil
 .param tstop    = {(4 + phase / 6.283185307) / 80}
 
 venvelope envelope 0 pwl(0 1 {tstop} 1 {tstop + 100u} 0)
-xpiezo    source_p source_n envelope piezo voc={voc}
-vmp       source_p pzt_p    0
-vmn       source_n pzt_n    0
+xpiezo    pzt_p pzt_n envelope piezo voc={voc}
 
 * store held at its set point
 vstore    store 0     {vdd}
@@ -49,6 +47,10 @@ ccmp       tm_cmp       0 1p
 * ------------------------------------------------------------------------------
 * Three stops, figures from the post step
 * ------------------------------------------------------------------------------
+
+* The trapezoidal method rings on the floating piezo capacitance and pumps a
+* resting electrode, so it is damped towards backward Euler.
+.options xmu=0.45
 
 .save v(pzt_p) v(pzt_n) i(vmsto) i(vmctl) v(xdut.en)
 

@@ -15,9 +15,7 @@ xdut pzt_p pzt_n vsto vctl 0 vddt tm_discharge tm_force tm_en tm_cmp conveil
 
 * empty 1 uF store, 4.0 V open-circuit peak, no load
 venvelope envelope 0 1
-xpiezo    source_p source_n envelope piezo voc=4.0
-vmp       source_p pzt_p    0
-vmn       source_n pzt_n    0
+xpiezo    pzt_p pzt_n envelope piezo voc=4.0
 
 cstore    store 0     1u
 vmsto     vsto  store 0
@@ -35,7 +33,11 @@ ccmp       tm_cmp       0 1p
 * Run, figures from the post step
 * ------------------------------------------------------------------------------
 
-.save v(pzt_p) v(pzt_n) v(vsto) i(vmp) i(vmn) i(vmsto) i(vmctl) v(xdut.vfwr) v(xdut.cmp) v(xdut.en)
+* The trapezoidal method rings on the floating piezo capacitance and pumps a
+* resting electrode, so it is damped towards backward Euler.
+.options xmu=0.45
+
+.save v(pzt_p) v(pzt_n) v(vsto) i(vmsto) i(vmctl) v(xdut.vfwr) v(xdut.cmp) v(xdut.en)
 
 .control
 tran 1u 60m 0 10u

@@ -28,23 +28,26 @@ def write(path, vectors):
 # ------------------------------------------------------------------------------
 # Synthetic rectifier
 # ------------------------------------------------------------------------------
-# 2 mW in, a pass current whose reverse lobe is 10% of the forward one, 2 uA of
-# control current, 300 mV of drop and two turn-on edges per cycle.
+# The electrodes follow the source, AMPLITUDE sin(wt) across them, and the store
+# sits at SUPPLY. The pass current's reverse lobe is 10% of the forward one,
+# with 2 uA of control current, 300 mV of drop and two turn-on edges per cycle.
 
 FORWARD = 1.2e-3
 SUPPLY = 2.0
+VOC = 2 * SUPPLY
+AMPLITUDE = 2.2
+IPEAK = OMEGA * measure.PIEZO_CAPACITANCE * VOC
 
 
-def rectifier_wave(p_peak=2.0, n_peak=0.0, points=40001, stop=0.125):
+def rectifier_wave(amplitude=AMPLITUDE, points=40001, stop=0.125):
     time = np.linspace(0.0, stop, points)
     sine = np.sin(OMEGA * time)
     current = FORWARD * np.maximum(sine, 0) - 0.1 * FORWARD * np.maximum(-sine, 0)
     return {
         "time": time,
-        "v(pzt_p)": np.full_like(time, 2.0) + (p_peak - 2.0) * np.maximum(sine, 0),
-        "i(vmp)": np.full_like(time, 1e-3),
-        "v(pzt_n)": n_peak * np.maximum(-sine, 0),
-        "i(vmn)": np.zeros_like(time),
+        "v(envelope)": np.ones_like(time),
+        "v(pzt_p)": amplitude * np.maximum(sine, 0),
+        "v(pzt_n)": amplitude * np.maximum(-sine, 0),
         "v(vsto)": np.full_like(time, SUPPLY),
         "i(vmsto)": current,
         "i(vmctl)": np.full_like(time, 2e-6),
@@ -54,14 +57,14 @@ def rectifier_wave(p_peak=2.0, n_peak=0.0, points=40001, stop=0.125):
     }
 
 
-def expected_efficiency(p_peak=2.0):
-    mean_current = 0.9 * FORWARD / math.pi - 2e-6
-    mean_electrode = 2.0 + (p_peak - 2.0) / math.pi
-    return 100 * SUPPLY * mean_current / (mean_electrode * 1e-3)
+def expected_efficiency(amplitude=AMPLITUDE):
+    power_in = IPEAK * amplitude / 2 - amplitude ** 2 / (2 * measure.INSULATION)
+    power_out = SUPPLY ** 2 / measure.STORE_LOAD
+    return 100 * power_out / power_in
 
 
 def test_harvest_known_answers():
-    figures = measure.harvest(rectifier_wave(), cycles=10, measured=4, supply=SUPPLY)
+    figures = measure.harvest(rectifier_wave(), 10, 4, SUPPLY, VOC)
     assert figures["eff_pct"] == pytest.approx(expected_efficiency(), rel=2e-3)
     assert figures["qrev_pct"] == pytest.approx(10.0, rel=2e-3)
     assert figures["iq_ua"] == pytest.approx(2.0, rel=1e-6)
@@ -69,24 +72,60 @@ def test_harvest_known_answers():
     assert figures["gate_edges"] == pytest.approx(2.0)
 
 
-def test_harvest_swapped_current_sign_is_not_accepted():
+def test_input_energy_quarter_cycle():
+    # From a zero to the first peak: the source gives IPEAK A T / 8, Cp takes
+    # Cp A^2 / 2 and the insulation A^2 T / (8 R).
     wave = rectifier_wave()
-    wave["i(vmsto)"] = -wave["i(vmsto)"]
-    wave["v(pzt_p)"] = -wave["v(pzt_p)"]
+    quarter = measure.PERIOD / 4
+    insulation = 1e3
+    energy = measure.input_energy(wave, VOC, 0.0, quarter, insulation)
+    expected = ((IPEAK * AMPLITUDE - AMPLITUDE ** 2 / insulation) * measure.PERIOD / 8
+                - 0.5 * measure.PIEZO_CAPACITANCE * AMPLITUDE ** 2)
+    assert energy == pytest.approx(expected, rel=1e-3)
+
+
+def test_output_energy_rising_store():
+    time = np.linspace(0.0, 0.05, 5001)
+    wave = {"time": time, "v(vsto)": 2.0 + 10.0 * time}
+    energy = measure.output_energy(wave, 0.0, 0.05)
+    loaded = (2.5 ** 3 - 2.0 ** 3) / (3 * 10.0) / measure.STORE_LOAD
+    stored = 0.5 * measure.STORE_CAPACITANCE * (2.5 ** 2 - 2.0 ** 2)
+    assert energy == pytest.approx(loaded + stored, rel=1e-4)
+
+
+def test_harvest_swapped_electrodes_are_not_accepted():
+    wave = rectifier_wave()
+    wave["v(pzt_p)"], wave["v(pzt_n)"] = wave["v(pzt_n)"], wave["v(pzt_p)"]
     with pytest.raises(measure.MeasureError):
-        measure.harvest(wave, cycles=10, measured=4, supply=SUPPLY)
+        measure.harvest(wave, 10, 4, SUPPLY, VOC)
+
+
+def test_harvest_reverse_pass_current_is_not_accepted():
+    wave = rectifier_wave()
+    wave["i(vmsto)"] = -np.abs(wave["i(vmsto)"])
+    with pytest.raises(measure.MeasureError):
+        measure.harvest(wave, 10, 4, SUPPLY, VOC)
 
 
 def test_electrode_peak_either_electrode():
-    larger_p = measure.harvest(rectifier_wave(p_peak=5.8, n_peak=4.0), 10, 4, SUPPLY)
-    larger_n = measure.harvest(rectifier_wave(p_peak=4.0, n_peak=5.8), 10, 4, SUPPLY)
-    assert larger_p["vpzt_max_v"] == pytest.approx(5.8, rel=1e-4)
-    assert larger_n["vpzt_max_v"] == pytest.approx(5.8, rel=1e-4)
+    larger_p = rectifier_wave()
+    larger_p["v(pzt_p)"] = 5.8 / AMPLITUDE * larger_p["v(pzt_p)"]
+    larger_n = rectifier_wave()
+    larger_n["v(pzt_n)"] = 5.8 / AMPLITUDE * larger_n["v(pzt_n)"]
+    for wave in (larger_p, larger_n):
+        assert measure.harvest(wave, 10, 4, SUPPLY, VOC)["vpzt_max_v"] == pytest.approx(5.8, rel=1e-4)
+
+
+def test_store_away_from_its_set_point_fails():
+    wave = rectifier_wave()
+    wave["v(vsto)"] = np.full_like(wave["time"], 0.6)
+    with pytest.raises(measure.MeasureError, match="set point"):
+        measure.harvest(wave, 10, 4, SUPPLY, VOC)
 
 
 def test_window_outside_run_fails():
     with pytest.raises(measure.MeasureError):
-        measure.harvest(rectifier_wave(stop=0.1), cycles=10, measured=4, supply=SUPPLY)
+        measure.harvest(rectifier_wave(stop=0.1), 10, 4, SUPPLY, VOC)
 
 
 # ------------------------------------------------------------------------------
@@ -94,7 +133,7 @@ def test_window_outside_run_fails():
 # ------------------------------------------------------------------------------
 
 def intermittent_wave(enable_falls=True, enable_rises=True):
-    wave = rectifier_wave(p_peak=5.7, stop=0.5, points=100001)
+    wave = rectifier_wave(amplitude=5.7, stop=0.5, points=100001)
     time = wave["time"]
     stop_at, restart_at = 0.1, 0.3
     enable = np.full_like(time, SUPPLY)
@@ -108,13 +147,13 @@ def intermittent_wave(enable_falls=True, enable_rises=True):
 
 def test_intermittent_known_answers():
     wave, stop_at, restart_at = intermittent_wave()
-    figures = measure.intermittent(wave, stop_at, restart_at, SUPPLY, settle=1e-3)
+    figures = measure.intermittent(wave, stop_at, restart_at, SUPPLY, 1e-3, VOC)
     assert figures["t_disable_ms"] == pytest.approx(150.0, abs=0.01)
     assert figures["t_enable_us"] == pytest.approx(50.0, abs=5.0)
     assert figures["restart_eff_pct"] == pytest.approx(expected_efficiency(5.7), rel=5e-3)
-    # electrode above 5.5 V while 2.0 + 3.7 sin > 5.5
-    share = 1 - 2 * math.asin(3.5 / 3.7) / math.pi
-    expected = 1e3 * share * 0.5 * (0.5 - restart_at)
+    # one electrode or the other above 5.5 V while 5.7 |sin| > 5.5
+    share = 1 - 2 * math.asin(5.5 / 5.7) / math.pi
+    expected = 1e3 * share * (0.5 - restart_at)
     assert figures["t_over_ms"] == pytest.approx(expected, rel=0.02)
 
 
@@ -122,7 +161,7 @@ def test_intermittent_known_answers():
 def test_intermittent_missing_enable_edge_voids_the_run(falls, rises):
     wave, stop_at, restart_at = intermittent_wave(falls, rises)
     with pytest.raises(measure.MeasureError):
-        measure.intermittent(wave, stop_at, restart_at, SUPPLY, settle=1e-3)
+        measure.intermittent(wave, stop_at, restart_at, SUPPLY, 1e-3, VOC)
 
 
 # ------------------------------------------------------------------------------
@@ -147,6 +186,20 @@ def test_standby_takes_worst_case(first, second):
     assert figures["istore_top_na"] == pytest.approx(first)
     assert figures["istore_zero_na"] == pytest.approx(second)
     assert figures["istore_na"] == pytest.approx(40.0)
+
+
+def test_standby_current_returned_into_store_voids_the_run():
+    wave = standby_wave(10.0)
+    wave["i(vmsto)"] = np.where(wave["time"] < 0.4, 0.0, 1.5e-6)
+    with pytest.raises(measure.MeasureError, match="back into the store"):
+        measure.standby({"top": standby_wave(10.0), "mid": wave}, 0.1, 3.3)
+
+
+def test_standby_draw_through_vsto_counts():
+    wave = standby_wave(10.0)
+    figures = measure.standby({"top": wave}, 0.1, 3.3)
+    # a quarter of the draw leaves through VSTO, three quarters through VCTL
+    assert figures["istore_top_na"] == pytest.approx(10.0)
 
 
 def test_standby_needs_enable_to_fall():
@@ -225,7 +278,7 @@ def test_missing_vector_fails():
     wave = rectifier_wave()
     del wave["i(vmctl)"]
     with pytest.raises(measure.MeasureError):
-        measure.harvest(wave, 10, 4, SUPPLY)
+        measure.harvest(wave, 10, 4, SUPPLY, VOC)
 
 
 def test_command_prints_figures(tmp_path, capsys):
