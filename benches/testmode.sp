@@ -5,28 +5,34 @@
 * ------------------------------------------------------------------------------
 
 * ------------------------------------------------------------------------------
-* Block and fixtures
+* Block
 * ------------------------------------------------------------------------------
 
 .include $ROOT/spice/conveil.spice
-.include $ROOT/benches/fixtures.spice
 
-xdut pzt_p pzt_n vsto vctl 0 vddt tm_discharge tm_force tm_en tm_cmp conveil
+xdut pzt_p pzt_n store store 0 vddt tm_discharge tm_force tm_en tm_cmp conveil
 
-* Tester vibration at an open-circuit peak of twice the store. It stops at the
-* current zero that ends the vibration lead-in, so the peak nodes hold their
-* charge and the rectifier is quiet while the sequencer runs. One electrode
-* then rests at its peak, as after a stop in the field.
-venvelope envelope 0 pwl(0 1 25m 1 25.001m 0)
-xpiezo    source_p source_n envelope piezo voc={2 * vdd}
-vmp       source_p pzt_p    0
-vmn       source_n pzt_n    0
+* In production test no harvester is attached. The tester's pin drivers
+* emulate one at an open-circuit peak of twice the store, each electrode
+* driven through 5 kohm, which gives the piezo's peak current into the store,
+* and loaded by 100 pF of pin and load-board capacitance. The burst ends at a
+* zero of the drive, and the drivers then hold both electrodes at 0 V, so the
+* peak nodes keep their charge while the sequencer runs.
+.param omega   = {6.283185307 * 80}
+.param rtester = 5k
+.param ctester = 100p
+btesterp drive_p 0 v = {2 * vdd} * max(sin(omega * time), 0) * (time < 25m ? 1 : 0)
+btestern drive_n 0 v = {2 * vdd} * max(-sin(omega * time), 0) * (time < 25m ? 1 : 0)
+rtesterp drive_p pzt_p {rtester}
+rtestern drive_n pzt_n {rtester}
+ctesterp pzt_p   0     {ctester}
+ctestern pzt_n   0     {ctester}
 
-* store, Kelvin-tied at the capacitor
-cstore    store 0     47u
+* Store, VSTO and VCTL tied at the capacitor. The 50 mohm ESR keeps the
+* capacitor's companion conductance finite at nanosecond steps.
+cstore    store esr   47u
+resr      esr   0     50m
 rload     store 0     15.6k
-vmsto     vsto  store 0
-vmctl     store vctl  0
 .ic v(store)={vdd}
 
 * ------------------------------------------------------------------------------
@@ -36,14 +42,15 @@ vmctl     store vctl  0
 vvddt vddt 0 {vtest}
 
 * The clock runs at 10 Hz through the 25 ms vibration lead-in and at 10 MHz
-* after it, so the vibration lead-in costs no clock events. Reset is held
-* until the fast clock runs. A digital oscillator is used because an analog pulse clock with
+* from 0.5 ms after it, so the lead-in costs no clock events and the clock
+* start does not coincide with the stop. Reset is held until the fast clock
+* runs. A digital oscillator is used because an analog pulse clock with
 * bridged edges took about 16 times the timepoints.
-vclockrun clock_run 0 pwl(0 0 25m 0 25.000001m 1)
+vclockrun clock_run 0 pwl(0 0 25.5m 0 25.500001m 1)
 aclock    clock_run clock_d tester_clock
 .model tester_clock d_osc(cntl_array=[0 1] freq_array=[10 10meg] duty_cycle=0.5
 + init_phase=0 rise_delay=1n fall_delay=1n)
-vreset reset 0 pwl(0 0 25.0002m 0 25.0003m {vtest})
+vreset reset 0 pwl(0 0 25.5002m 0 25.5003m {vtest})
 
 * synchronizer inputs of the sequencer
 cseqen  tm_en  0 5f
@@ -60,9 +67,9 @@ asequencer [clock_d reset_d en_d cmp_d] [discharge_d force_d cmp_pin_d pass_d do
 
 * Icarus cannot step back in time. The pacing source adds a breakpoint every
 * 200 ns of the clocked part to keep analog steps near the 200 ns output delay,
-* so that a sequencer output rarely cuts a step short. Steps of up to 821 ns
-* were still seen.
-vpace pace 0 pulse(0 1 25m 1n 1n 199n 400n)
+* so that a sequencer output rarely cuts a step short. It is a triangle,
+* because 1 ns edges cut the steps to picoseconds and stalled the run.
+vpace pace 0 pulse(0 1 25.5m 200n 200n 0 400n)
 rpace pace 0 1meg
 
 adac [discharge_d force_d pass_d done_d] [discharge_logic force_logic pass done] tester_dac
@@ -81,18 +88,22 @@ xbufforce force_logic   0 0 vddt vddt tm_force     sky130_fd_sc_hd__buf_2
 * default is restored.
 .option xtrtol=7
 
-.save v(tm_discharge) v(tm_force) v(vddt) v(vctl) v(xdut.en) v(pass) v(done)
+* Damped trapezoidal method, as in the piezo benches. The plain method was
+* not tried with the tester drive.
+.options xmu=0.45
+
+.save v(tm_discharge) v(tm_force) v(vddt) v(store) v(xdut.en) v(pass) v(done)
 
 .control
-tran 1u 25.3m 0 10u
+tran 1u 25.8m 0 10u
 
 let discharge_share = v(tm_discharge) / v(vddt)
-let enable_share    = v(xdut.en) / v(vctl)
+let enable_share    = v(xdut.en) / v(store)
 meas tran t_discharge when discharge_share=0.5 rise=1
 meas tran en_before   find enable_share at=$&t_discharge
 meas tran t_fall      when enable_share=0.5 fall=1 td=$&t_discharge
 let pass_share      = v(pass) / v(vddt)
-meas tran pass_flag   find pass_share at=25.299m
+meas tran pass_flag   find pass_share at=25.799m
 
 let t_en_fall_us = (t_fall - t_discharge) * 1e6
 print t_en_fall_us en_before pass_flag
