@@ -126,57 +126,129 @@ reading of the plan and the specification.
 ==========
 
 Finding R3 asks for the CPU time of every bench. The table below gives the
-user CPU seconds of one ``signoff sim signoff/conveil.toml BENCH --corner tt``
-run of each bench on the schematic, as timed by the shell on this machine
-(one ngspice thread a run, about 2 s of each being the sign-off overhead).
-The budget column is the plan's.
+user CPU time of one ``signoff sim signoff/conveil.toml BENCH`` call for each
+bench on the schematic, which runs every corner, store voltage and mismatch
+sample that CI runs, as timed by the shell on this machine (one ngspice
+thread a run, 8 cores). The budget column is the plan's, per run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 30 30
+   :widths: 20 14 22 22 22
 
    * - Bench
      - Runs in CI
-     - CPU of one tt run
-     - Budget
+     - CPU of all runs
+     - Wall time
+     - Budget per run
    * - harvest
      - 20
-     - 32 s (3.3 V store)
+     - 6.0 min
+     - 70 s
      - 90 s
    * - intermittent
      - 3
-     - 162 s
+     - 5.7 min
+     - 218 s
      - 5 min
    * - standby
      - 3
-     - 233 s (three stops)
+     - 5.1 min (three stops a run)
+     - 105 s
      - 3 min
    * - detector_delay
      - 26
-     - 40 to 44 s
+     - 16.1 min
+     - 157 s
      - 60 s
    * - startup
      - 3
-     - 13 to 23 s
+     - 29 s
+     - 12 s
      - 60 s
    * - testmode
      - 6
-     - 34 s to the point where the 2.0 V run stops
+     - 2.1 min
+     - 91 s
      - 60 s
    * - bias_startup
      - 6
+     - 5 s
      - 2 s
      - 10 s
    * - comparator
      - 3
-     - 32 s
+     - 67 s
+     - 23 s
      - not budgeted
 
-The standby bench runs three stops in one deck and exceeds its budget by a
-third. The whole-block runs at ss_cold take several times their tt time
-(a harvest run at 2.0 V took more than 5 CPU minutes), which sets the wall
-time of CI. One run of ``.ci/run`` on a clean
-clone took 40 min of wall time and 131 CPU minutes on 8 cores. Two testmode
-runs at 5.0 V hang at the clock start and reach the 30 min limit of a run,
-so they set that wall time, and the 30 min aim of CI is missed until the
-testmode bench runs.
+Every bench now finishes at every corner, so no run reaches the 30 min limit
+of a run. The benches together take about 42 CPU minutes.
+CI_TIME_SENTENCE
+
+3 Review of the First Cut
+=========================
+
+The first cut was reviewed again once it ran. The findings and their state
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or state
+     - Covered by
+   * - V1
+     - Efficiency moved with the time step, because power was integrated
+       from ammeter currents in series with the floating piezo.
+     - high
+     - Energies now come from the source's own current, the electrode
+       voltages, and the store's voltage, capacitance and load. The figure
+       still moves with the step (93 to 99% at tt 2.0 V), so the step study
+       is open.
+     - harvest, intermittent; step study pending
+   * - V2
+     - Standby read one stop case of three, and the integrator pumped the
+       resting electrode.
+     - high
+     - The store draw is the VCTL current plus any current drawn through
+       VSTO, a current returned into the store voids the run, and every stop
+       prints its figure. The decks use ``xmu=0.45``, under which the three
+       stops read alike. Stops at more phases and a weak vibration are not
+       added yet.
+     - standby at every corner
+   * - V3
+     - Restarts at a 5.0 V store overstress the converter gates.
+     - high
+     - Open. The intermittent run at ff_hot prints 0.038 ms above 5.5 V. The
+       10 kohm well resistor of the peak diodes limits the electrode current
+       into the peak nodes, but no clamp is added yet.
+     - restart bench pending
+   * - V4
+     - The test-mode run stopped after the discharge step.
+     - medium
+     - A 10 kohm res_high_po joins each peak diode's well to its node, and the
+       bench drives the electrodes as a production tester does, through
+       5 kohm and 100 pF per pin, parked at 0 V after the burst.
+     - testmode at every corner, 4.3 to 6.8 us
+   * - V5
+     - The comparator bench prints a negative delay at ff_hot.
+     - medium
+     - Open.
+     - comparator (stretch row, pending)
+   * - V6
+     - ss_cold runs aborted.
+     - medium
+     - Peak diodes of 5 x 5 um instead of 3 x 3 um, no ammeter on the
+       electrodes, 50 mohm of ESR on the 47 uF store, and a 100 us envelope
+       ramp at the stop and restart of the intermittent run.
+     - every bench at ss_cold
+   * - V7
+     - EN dropped for 3 ms after a restart.
+     - low
+     - Seen again at ff_hot: EN falls 3.9 ms after the restart and rises
+       2.6 ms later, before the efficiency window opens. Not seen at tt or
+       ss_cold. The guard that voids such a run is not added yet.
+     - intermittent

@@ -32,35 +32,44 @@ reaches the detector through level shifters.
 ## 1 Results
 
 The figures below come from the schematic (xschem netlists with estimated
-wire loads) in one `signoff run signoff/conveil.toml` of the first cut, whose
-report is written to `build/signoff/conveil/report.json`. No block is drawn
-yet, so no figure comes from an extracted layout or from the model. Open
-items are listed in `signoff/pending`, which CI prints.
+wire loads), from `signoff sim signoff/conveil.toml BENCH` runs of each bench
+at every corner on this revision. `signoff run signoff/conveil.toml` runs the
+same benches and writes its report to `build/signoff/conveil/report.json`. No
+block is drawn yet, so no figure comes from an extracted layout, and the model
+is not built. Open items are listed in `signoff/pending`, which CI prints.
 
-The rows of the specification at the typical corner are listed below,
-each with the bench run that produced its figure. The tt column is the
-schematic at 27 C. The corners column gives the lowest and highest figure over
-the three corners where every run finished, and the pending list names the
-runs that did not.
+The efficiency figures are not converged in time step yet. The harvest bench
+at tt and a 2.0 V store read 97.0% at its 10 us maximum step, 99.3% at 5 us,
+95.3% at 2.5 us, and 93.1% at 5 us without the damping of the trapezoidal
+method; a tighter reltol stalled the run. Every reading lies far above the
+75% limit, but no efficiency figure below is final until the step study is
+done (`convergence_study` in the pending list). The other figures have not
+been through that study either.
 
-| Row | Limit | tt | Corners | Run |
+The rows of the specification are listed below, each with the bench that
+produced its figure. The tt column is the schematic at 27 C, and the corners
+column gives the lowest and highest figure over tt, ss_cold and ff_hot.
+
+| Row | Limit | tt | Corners | Bench |
 |---|---|---|---|---|
-| Efficiency, store 2.0 V | at least 75% | 96.0% | 95.9 to 96.4% | harvest, vdd 2.0 |
-| Efficiency, store 3.3 V | at least 75% | 97.1% | 96.9 to 97.4% | harvest, vdd 3.3 |
-| Efficiency, 2.0 V, 10 mismatch samples | at least 75% | 95.97 to 96.07% | tt only | harvest, vdd 2.0, samples |
-| Reverse charge per cycle | at most 2% | 0.024% (2.0 V) | up to 0.13% | harvest |
+| Efficiency, store 2.0 V | at least 75% | 97.0% | 96.9 to 97.3% | harvest, vdd 2.0 |
+| Efficiency, store 3.3 V | at least 75% | 98.2% | 98.0 to 98.4% | harvest, vdd 3.3 |
+| Efficiency, 2.0 V, 10 mismatch samples | at least 75% | 96.99 to 97.04% | tt only | harvest, vdd 2.0, samples |
+| Reverse charge per cycle | at most 2% | 0.0001% (2.0 V) | up to 0.0002% | harvest |
 | Store current while harvesting, 3.3 V | at most 3 uA | 0.24 uA | tt only | harvest, vdd 3.3 |
-| Standby store current, 3.3 V | at most 50 nA | 0.056 nA | 1.68 nA at ff_hot | standby, worst of three stops |
-| Disable delay, 2.0 V and 5.0 V | 40 ms to 2 s | 184 ms, 711 ms | 144 to 903 ms | detector_delay |
-| Start-up from an empty 1 uF store | at most 50 ms | 15.7 ms | 10.9 to 17.4 ms | startup |
-| Test mode, EN fall after discharge | at most 100 us | no figure | no figure | testmode (pending) |
-| Whole circuit after a stop and restart | at least 75% | 97.9% | 97.9 to 99.0% | intermittent |
+| Standby store current, 3.3 V | at most 50 nA | 0.050 nA | 0.015 to 1.64 nA | standby, worst of three stops |
+| Disable delay, 2.0 V and 5.0 V | 40 ms to 2 s | 190 ms, 717 ms | 132 to 909 ms | detector_delay |
+| Disable delay, 10 mismatch samples | 40 ms to 2 s | 178 to 846 ms | tt only | detector_delay, samples |
+| Start-up from an empty 1 uF store | at most 50 ms | 15.7 ms | 10.9 to 17.3 ms | startup |
+| Test mode, EN fall after discharge | at most 100 us | 4.3 us, 5.4 us | 4.3 to 6.8 us | testmode, vdd 2.0 and 5.0 |
+| Whole circuit after a stop and restart | at least 75% | 97.96% | 97.1 to 98.2% | intermittent |
 | Bias start-up, 2.0 V and 5.0 V | at most 1000 us | 17.8 us, 12.3 us | 9.6 to 24.2 us | bias_startup |
 | Lock-out release (project row) | 1.5 to 2.0 V | 1.59 V | 1.19 to 1.93 V | startup |
 | Model against transistors | at most 3 pp | not built | | model (pending) |
 
-The stretch rows read 0.056 nA of standby at tt (goal 0.1 nA) and 96.7%
-efficiency at a 2.5 V store (goal 85%).
+The stretch rows read 0.050 nA of standby at tt (goal 0.1 nA) and 97.7%
+efficiency at a 2.5 V store (goal 85%). The test-mode bench drives the
+electrodes as a production tester does, through 5 kohm and 100 pF per pin.
 
 ## 2 Tools
 

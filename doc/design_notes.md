@@ -1,6 +1,6 @@
 # Conveil Design Notes
 
-Each entry records a design failure met while building the first cut: what
+Each entry records a design failure met while building the block: what
 failed, its cause and the fix taken.
 
 ## 1 Rectifier path
@@ -83,6 +83,20 @@ failed, its cause and the fix taken.
     but its runs stalled in ngspice and the start-up bench aborted at ss_cold,
     so it was not taken. The case stays open.
 
+11. **Peak diode stalled the simulator at -40 C.** The ss_cold harvest at a
+    5.0 V store stopped at 8.5 ms, where the N electrode first rises and
+    charges its empty peak node. The 3 x 3 um diode then sat in its model's
+    high-injection region with 0.8 V across it and ngspice cut its step to
+    nothing, with and without ammeters. A 5 x 5 um diode runs the same
+    harvest in 20 s and adds about 12 fF to the 7 pF node.
+12. **Bare junction in the discharge path.** The peak-diode path had no
+    series resistance, so the test-mode discharge pulled an electrode's
+    current straight through the junction. A 10 kohm res_high_po now joins
+    each diode's well, which carries the well-to-substrate junction, to its
+    peak node. With the resistor on the anode side instead, the small node
+    between resistor and junction stalled the tt lead-in at the first
+    sequencer step.
+
 ## 3 Bias, level shifters and sequencer
 
 1. **Bias current rose with the supply.** ibias rose 30% from 2 to 5 V at tt
@@ -118,17 +132,35 @@ failed, its cause and the fix taken.
    electrodes was set only by junction leakage, and ngspice stopped with a time
    step too small once the detector switched. The fixture now has 1 Gohm from
    each electrode to ground for the element's insulation.
-2. **Test-mode run stops after the discharge step.** At 2.0 V ngspice stops
-   with a time step too small at 25.061 ms, just after the discharge step,
-   and at 5.0 V the run sticks at the clock start. During the clocked part
-   the ammeter current in series with the floating 0.2 uF source jumps by
-   0.24 uA from step to step, which is more than its tolerance once the step
-   shrinks, so the step collapses. Without the ammeters the run no longer
-   stops there but stalls at or after the discharge, also when the
-   vibration ends with both electrodes near 0 V. 100 ohm in series with each
-   electrode or Gear integration carries the run through the force phase
-   but not past the discharge. The pacing source also fails to keep every
-   step under the 200 ns output delay (821 ns steps were seen). One
-   suspect not yet checked is the comparator sitting at its switching point
-   with EN high, since VFWR rests 26 mV above the store at the discharge.
-   This is open.
+2. **Test-mode run stopped after the discharge step.** At 2.0 V ngspice
+   stopped with a time step too small at 25.061 ms, just after the discharge
+   step, and at 5.0 V the run stuck at the clock start. Several causes were
+   found, each confirmed by a run that stalled without its fix:
+   - the 1 ns edges of the pacing source cut the steps to picoseconds, where
+     the ammeter branches of the floating piezo and of the 47 uF store could
+     no longer be resolved. The pacing source is now a triangle, the store
+     has 50 mohm of ESR and the deck has no ammeter;
+   - the clock start and the end of the vibration fell on the same instant.
+     The clock now starts 0.5 ms after the vibration;
+   - under signoff's ngspice settings (HSPICE compatibility mode) Gear
+     integration crawled for over ten minutes where a plain ngspice run of
+     the same deck took 6 s. The deck uses `xmu=0.45`, as the other piezo
+     benches do, and every deck is tried under signoff's own settings;
+   - with the piezo fixture and the well resistor in place, runs with an
+     electrode resting at its peak still crawled or stopped after the
+     discharge step, at tt and at ss_cold 5.0 V with the 5 x 5 um diodes. The
+     bench now drives the electrodes as a production tester does, through
+     5 kohm and 100 pF per pin, and parks both at 0 V after the burst.
+     Without the 100 pF the 5.0 V lead-in crawled at the first conduction.
+
+   The test-mode bench now gives 4.3 to 6.9 us at every corner and both
+   store voltages.
+3. **Ammeters in series with the floating piezo.** Their currents alternate
+   in sign from one step to the next under the trapezoidal method, so power
+   integrated from them depended on the step, and the ss_cold harvest at
+   5.0 V stopped on one of them. The whole-block decks have no ammeter on the
+   electrodes. Input energy is taken from the source's own current and the
+   electrode voltages, less the change of the energy in Cp and the
+   insulation loss, and output energy from the store voltage, its
+   capacitance and its load. The decks damp the trapezoidal method with
+   `xmu=0.45`.
