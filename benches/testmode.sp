@@ -41,9 +41,9 @@ rload     store 0     15.6k
 
 vvddt vddt 0 {vtest}
 
-* The clock runs at 10 Hz through the 25 ms vibration lead-in and at 10 MHz
-* from 0.5 ms after it, so the lead-in costs no clock events and the clock
-* start does not coincide with the stop. Reset is held until the fast clock
+* The clock runs at 10 Hz through the 25 ms vibration burst and at 10 MHz
+* from 0.5 ms after it, so the burst costs no clock events and the clock
+* start does not coincide with its end. Reset is held until the fast clock
 * runs. A digital oscillator is used because an analog pulse clock with
 * bridged edges took about 16 times the timepoints.
 vclockrun clock_run 0 pwl(0 0 25.5m 0 25.500001m 1)
@@ -80,11 +80,11 @@ xbufdis discharge_logic 0 0 vddt vddt tm_discharge sky130_fd_sc_hd__buf_2
 xbufforce force_logic   0 0 vddt vddt tm_force     sky130_fd_sc_hd__buf_2
 
 * ------------------------------------------------------------------------------
-* Lead-in, then about 300 us clocked
+* Burst, then about 300 us clocked
 * ------------------------------------------------------------------------------
 
 * XSPICE devices cut trtol to 1 by default, which slows the vibration
-* lead-in. The bridges and the sequencer are event driven, so the analog
+* burst. The bridges and the sequencer are event driven, so the analog
 * default is restored.
 .option xtrtol=7
 

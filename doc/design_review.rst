@@ -183,7 +183,9 @@ thread a run, 8 cores). The budget column is the plan's, per run.
 
 Every bench now finishes at every corner, so no run reaches the 30 min limit
 of a run. The benches together take about 42 CPU minutes.
-CI_TIME_SENTENCE
+One run of ``.ci/run`` on a clean clone, with the spec check taking 280 s of
+it, took 4 min 56 s of wall time and 30 CPU minutes on 8 cores, within the
+30 min aim and the 150 CPU minute budget.
 
 3 Review of the First Cut
 =========================

@@ -43,8 +43,9 @@ failed, its cause and the fix taken.
 1. **Convergence of the peak diodes.** The diode_pd2nw_11v0 model has almost
    no series resistance, and with a voltage source or a microamp resistive load
    in its current path ngspice stopped with a time step too small. The peak
-   diodes are 3 x 3 um, the detector bench drives the electrodes from Norton
-   sources, and the node pull-down is limited to tens of nanoamps.
+   diodes were made 3 x 3 um (later 5 x 5 um, see 2.11), the detector bench
+   drives the electrodes from Norton sources, and the node pull-down is
+   limited to tens of nanoamps.
 2. **Well junction stand-in.** A diode_pw2nd_11v0 used to model the n-well to
    substrate junction of the peak node also broke convergence. A pd2nw diode
    with its anode at VSS stands in for it.
