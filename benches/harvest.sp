@@ -18,8 +18,9 @@ venvelope envelope 0 1
 xpiezo    pzt_p pzt_n envelope piezo voc={2 * vdd}
 
 * Store, Kelvin-tied at the capacitor. The 50 mohm ESR keeps the companion
-* conductance of the 47 uF capacitor finite at nanosecond steps, where the
-* ammeters in series with it otherwise cannot be resolved.
+* conductance of the 47 uF capacitor finite at nanosecond steps. It was added
+* with the test-mode fix, where an ammeter on such a store stalled the run;
+* this bench ran without it too.
 cstore    store esr   47u
 resr      esr   0     50m
 rload     store 0     15.6k

@@ -15,7 +15,8 @@ xdut pzt_p pzt_n vsto vctl 0 vddt tm_discharge tm_force tm_en tm_cmp conveil
 
 * The stop falls at the end of a positive half-cycle, where the piezo current
 * is zero and PZT_P is left at the store voltage (the worst phase). The restart
-* falls on a cycle boundary.
+* falls on a cycle boundary. The envelope ramps over 100 us at both, because
+* with 1 us ramps the ss_cold run stopped at the restart.
 .param tstop    = {5.5 / 80}
 .param trestart = {182 / 80}
 
@@ -23,8 +24,8 @@ venvelope envelope 0 pwl(0 1 {tstop} 1 {tstop + 100u} 0 {trestart} 0 {trestart +
 xpiezo    pzt_p pzt_n envelope piezo voc={2 * vdd}
 
 * Store, with its load switched off while stopped. The 50 mohm ESR keeps the
-* companion conductance of the 47 uF capacitor finite at nanosecond steps,
-* where the ammeters in series with it otherwise cannot be resolved.
+* companion conductance of the 47 uF capacitor finite at nanosecond steps. On
+* its own it did not clear the ss_cold stop at the restart.
 cstore    store esr   47u
 resr      esr   0     50m
 rload     store loaded 15.6k

@@ -225,13 +225,13 @@ are listed below.
      - Restarts at a 5.0 V store overstress the converter gates.
      - high
      - Open. The intermittent run at ff_hot prints 0.038 ms above 5.5 V. The
-       10 kohm well resistor of the peak diodes limits the electrode current
+       11 kohm well resistor of the peak diodes limits the electrode current
        into the peak nodes, but no clamp is added yet.
      - restart bench pending
    * - V4
      - The test-mode run stopped after the discharge step.
      - medium
-     - A 10 kohm res_high_po joins each peak diode's well to its node, and the
+     - An 11 kohm res_high_po joins each peak diode's well to its node, and the
        bench drives the electrodes as a production tester does, through
        5 kohm and 100 pF per pin, parked at 0 V after the burst.
      - testmode at every corner, 4.3 to 6.8 us
@@ -243,9 +243,11 @@ are listed below.
    * - V6
      - ss_cold runs aborted.
      - medium
-     - Peak diodes of 5 x 5 um instead of 3 x 3 um, no ammeter on the
-       electrodes, 50 mohm of ESR on the 47 uF store, and a 100 us envelope
-       ramp at the stop and restart of the intermittent run.
+     - Peak diodes of 5 x 5 um instead of 3 x 3 um cleared the ss_cold
+       harvest, and a 100 us envelope ramp at the stop and restart cleared
+       the ss_cold intermittent run. The decks also lost their electrode
+       ammeters and gained 50 mohm of store ESR; neither was shown to be
+       needed on its own.
      - every bench at ss_cold
    * - V7
      - EN dropped for 3 ms after a restart.

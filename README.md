@@ -52,7 +52,7 @@ column gives the lowest and highest figure over tt, ss_cold and ff_hot.
 
 | Row | Limit | tt | Corners | Bench |
 |---|---|---|---|---|
-| Efficiency, store 2.0 V | at least 75% | 97.0% | 96.9 to 97.3% | harvest, vdd 2.0 |
+| Efficiency, store 2.0 V | at least 75% | 97.0% | 96.8 to 97.3% | harvest, vdd 2.0 |
 | Efficiency, store 3.3 V | at least 75% | 98.2% | 98.0 to 98.4% | harvest, vdd 3.3 |
 | Efficiency, 2.0 V, 10 mismatch samples | at least 75% | 96.99 to 97.04% | tt only | harvest, vdd 2.0, samples |
 | Reverse charge per cycle | at most 2% | 0.0001% (2.0 V) | up to 0.0002% | harvest |

@@ -92,7 +92,7 @@ failed, its cause and the fix taken.
     harvest in 20 s and adds about 12 fF to the 7 pF node.
 12. **Bare junction in the discharge path.** The peak-diode path had no
     series resistance, so the test-mode discharge pulled an electrode's
-    current straight through the junction. A 10 kohm res_high_po now joins
+    current straight through the junction. An 11 kohm res_high_po (10.9 kohm at tt) now joins
     each diode's well, which carries the well-to-substrate junction, to its
     peak node. With the resistor on the anode side instead, the small node
     between resistor and junction stalled the tt lead-in at the first
