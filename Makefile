@@ -4,15 +4,17 @@
 
 CELLS    := nvc active_diode comparator detector bias level_up level_down
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BUILD    := build
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
+LAYOUTS  := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/*.tcl))
 CONFIGS  := $(wildcard signoff/*.toml)
 LIMITS   := $(wildcard signoff/*.limits.toml)
 RUNS     := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all netlists rtl tests signoff test harvest clean
+.PHONY: all netlists rtl layouts tests signoff test harvest convergence crossings clean
 
-all: netlists rtl
+all: netlists rtl layouts
 
 # ------------------------------------------------------------------------------
 # Leaf netlists from xschem
@@ -28,6 +30,19 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
 	    $(@D)/$*.raw.spice > $@
 	@grep -q '^\.subckt $* ' $@ || { echo "no subckt $* in $@"; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Drawn blocks from their Magic scripts
+# ------------------------------------------------------------------------------
+# Each script runs in build/layout and writes CELL.gds there.
+
+layouts: $(LAYOUTS)
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) \
+	    > $*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "no layout $@, see $(@D)/$*.log"; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Sequencer for d_cosim
@@ -56,6 +71,13 @@ test: tests signoff
 
 harvest: all
 	signoff sim signoff/conveil.toml harvest --corner tt --at vdd=3.3 --samples 0
+
+# Studies outside CI, recorded in the design review
+convergence: all
+	python3 scripts/convergence.py
+
+crossings: all
+	python3 scripts/crossings.py
 
 clean:
 	rm -rf $(BUILD)

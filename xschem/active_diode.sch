@@ -80,7 +80,3 @@ C {devices/lab_pin.sym} -220 200 0 0 {name=l38 lab=en}
 C {devices/lab_pin.sym} -180 170 0 1 {name=l39 lab=vsto}
 C {devices/lab_pin.sym} -180 200 0 1 {name=l40 lab=vbulk}
 T {holds the gate at VSTO while disabled, pass is a diode} -130 180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1000 600 0 0 {name=Cwgate m=1 value=20f}
-C {devices/lab_pin.sym} 1000 570 0 1 {name=l41 lab=gate}
-C {devices/lab_pin.sym} 1000 630 0 1 {name=l42 lab=vss}
-T {estimated wire load} 1040 590 0 0 0.2 0.2 {}

@@ -185,19 +185,3 @@ C {devices/lab_pin.sym} 620 840 0 0 {name=l106 lab=outb}
 C {devices/lab_pin.sym} 660 810 0 1 {name=l107 lab=vctl}
 C {devices/lab_pin.sym} 660 840 0 1 {name=l108 lab=vctl}
 T {drives the gate driver input} 710 820 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1000 1600 0 0 {name=Cwy m=1 value=5f}
-C {devices/lab_pin.sym} 1000 1570 0 1 {name=l109 lab=y}
-C {devices/lab_pin.sym} 1000 1630 0 1 {name=l110 lab=vss}
-T {estimated wire load} 1040 1590 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1100 1600 0 0 {name=Cwpg m=1 value=10f}
-C {devices/lab_pin.sym} 1100 1570 0 1 {name=l111 lab=pg}
-C {devices/lab_pin.sym} 1100 1630 0 1 {name=l112 lab=vss}
-T {estimated wire load} 1140 1590 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 1600 0 0 {name=Cwreq m=1 value=3f}
-C {devices/lab_pin.sym} 1200 1570 0 1 {name=l113 lab=req}
-C {devices/lab_pin.sym} 1200 1630 0 1 {name=l114 lab=vss}
-T {estimated wire load} 1240 1590 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1300 1600 0 0 {name=Cwout m=1 value=2f}
-C {devices/lab_pin.sym} 1300 1570 0 1 {name=l115 lab=outb}
-C {devices/lab_pin.sym} 1300 1630 0 1 {name=l116 lab=vss}
-T {estimated wire load} 1340 1590 0 0 0.2 0.2 {}

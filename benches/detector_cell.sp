@@ -1,0 +1,72 @@
+* Conveil detector cell disable delay bench
+
+* ------------------------------------------------------------------------------
+* detector_cell.sp         Disable delay of the detector alone
+* ------------------------------------------------------------------------------
+
+* ------------------------------------------------------------------------------
+* Stimulus
+* ------------------------------------------------------------------------------
+
+* Each electrode is a half-wave rectified 80 Hz sine peaking 0.1 V above the
+* store, in antiphase with the other, stopped with PZT_P held at its peak.
+.param frequency = 80
+.param peak      = {vdd + 0.1}
+.param tstop     = {20.25 / frequency}
+.param tend      = {tstop + 2.2}
+.csparam vdd   = {vdd}
+.csparam tstop = {tstop}
+.csparam tend  = {tend}
+
+* The electrode, VFWR and VBULK drives are Norton sources (1 kOhm). A voltage
+* source in series with a peak diode fails ngspice's branch-current check,
+* because the diode model resolves its current only in steps of about a microamp.
+bsourcep 0 pzt_p i = (time < tstop ? max(0, peak * sin(6.283185307 * frequency * time)) : peak) / 1k
+rsourcep pzt_p 0 1k
+bsourcen 0 pzt_n i = (time < tstop ? max(0, -peak * sin(6.283185307 * frequency * time)) : 0) / 1k
+rsourcen pzt_n 0 1k
+bsourcef 0 vfwr  i = max(v(pzt_p), v(pzt_n)) / 1k
+rsourcef vfwr  0 1k
+bsourceb 0 vbulk i = max(v(vfwr), vdd) / 1k
+rsourceb vbulk 0 1k
+
+* store sense through the store wiring, control supply
+bsources 0 vsto i = vdd / 100
+rsources vsto 0 100
+vvctl    vctl 0 {vdd}
+
+* test inputs inactive, as level_up leaves them
+rdischarge discharge 0 10k
+rforce     force     0 10k
+
+* ------------------------------------------------------------------------------
+* Detector and its loads
+* ------------------------------------------------------------------------------
+
+xdet  pzt_p pzt_n vfwr vsto vbulk vctl 0 idis discharge force en 0 detector
+
+* reference at the bias block's nominal output
+iidis vctl idis 1n
+
+* enable inputs of comparator, active diode and bias, level_down, wiring
+cen en 0 30f
+
+* ngspice's default gmin puts 1 pS across every junction, comparable to the
+* 35 pA sink, so it is lowered to 1 fS.
+.options gmin=1e-15
+
+* ------------------------------------------------------------------------------
+* Delay from the stop to EN falling through half the store voltage
+* ------------------------------------------------------------------------------
+
+.save v(en) v(pzt_p) v(pzt_n)
+
+.control
+tran 50u $&tend 0 50u
+let half = vdd / 2
+meas tran t_en_fall when v(en)=$&half fall=1 td=$&tstop
+let t_disable_ms = (t_en_fall - tstop) * 1000
+echo "t_disable_ms = $&t_disable_ms"
+.endc
+
+.end
