@@ -43,7 +43,7 @@ rforce     force     0 10k
 * Detector, bias and their loads
 * ------------------------------------------------------------------------------
 
-xdet  pzt_p pzt_n vfwr vsto vbulk vctl 0 idis discharge force en detector
+xdet  pzt_p pzt_n vfwr vsto vbulk vctl 0 idis discharge force en 0 detector
 xbias vctl 0 en ibias idis bias
 
 * comparator bias input stand-in, a diode-connected NMOS

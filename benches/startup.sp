@@ -11,16 +11,15 @@
 .include $ROOT/spice/conveil.spice
 .include $ROOT/benches/fixtures.spice
 
-xdut pzt_p pzt_n vsto vctl 0 vddt tm_discharge tm_force tm_en tm_cmp conveil
+xdut pzt_p pzt_n vsto vsto 0 vddt tm_discharge tm_force tm_en tm_cmp conveil
 
 * empty 1 uF store, 4.0 V open-circuit peak, no load
 venvelope envelope 0 1
 xpiezo    pzt_p pzt_n envelope piezo voc=4.0
 
-cstore    store 0     1u
-vmsto     vsto  store 0
-vmctl     store vctl  0
-.ic v(store)=0
+* VSTO and VCTL are Kelvin-tied at the capacitor without ammeters.
+cstore    vsto  0     1u
+.ic v(vsto)=0
 
 * tester side unpowered, as in the field
 vvddt      vddt         0 0
@@ -34,10 +33,16 @@ ccmp       tm_cmp       0 1p
 * ------------------------------------------------------------------------------
 
 * The trapezoidal method rings on the floating piezo capacitance and pumps a
-* resting electrode, so it is damped towards backward Euler.
-.options xmu=0.45
+* resting electrode, so it is damped towards backward Euler. At xmu=0.45 the
+* run with its step halved stopped near 0.9 ms, so it is damped further.
+.options xmu=0.3
 
-.save v(pzt_p) v(pzt_n) v(vsto) i(vmsto) i(vmctl) v(xdut.vfwr) v(xdut.cmp) v(xdut.en)
+* With every node within microvolts of VSS in the first millisecond, the fast
+* corner stopped or crawled there (time step too small). A 1 Tohm shunt from every node to VSS conditions the matrix and
+* draws at most 5 pA a node, against the microamps of the start-up.
+.options rshunt=1e12
+
+.save v(pzt_p) v(pzt_n) v(vsto) v(xdut.vfwr) v(xdut.cmp) v(xdut.en)
 
 .control
 tran 1u 60m 0 10u

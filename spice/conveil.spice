@@ -10,7 +10,8 @@ xdiode vfwr vsto vctl vss cmp en vbulk                       active_diode
 xcmp   vfwr vctl cmp vctl vss en ibias vbulk                 comparator
 
 * gating
-xdet   pzt_p pzt_n vfwr vsto vbulk vctl vss idis discharge force en detector
+* The hold share of EN stays on until the sequencer drives HOLD_OFF.
+xdet   pzt_p pzt_n vfwr vsto vbulk vctl vss idis discharge force en vss detector
 xbias  vctl vss en ibias idis                                bias
 
 * test access

@@ -1,0 +1,84 @@
+* Conveil restart bench
+
+* ------------------------------------------------------------------------------
+* restart.sp               Electrode peak on a restart after a full disable
+* ------------------------------------------------------------------------------
+
+* ------------------------------------------------------------------------------
+* Block and fixtures
+* ------------------------------------------------------------------------------
+
+.include $ROOT/spice/conveil.spice
+.include $ROOT/benches/fixtures.spice
+
+xdut pzt_p pzt_n store store 0 vddt tm_discharge tm_force tm_en tm_cmp conveil
+
+* The stop falls at the end of a positive half-cycle, so PZT_P rests at the
+* store voltage with its peak node high. The restart comes 1.1 s later, after
+* EN has fallen at every corner, at the phase given by the row (degrees of
+* the piezo current). From 0 to 180 degrees the current first lifts PZT_P
+* above the store from rest; from 180 to 360 it pulls PZT_P down and lifts
+* PZT_N from VSS. Both envelope edges ramp over 100 us.
+.param frequency = 80
+.param degrees   = {phase}
+.param tstop     = {4.5 / frequency}
+.param trestart  = {tstop + 1.1 + 0.5 / frequency + degrees / 360 / frequency}
+.param twindow   = {2 / frequency}
+.csparam vdd      = {vdd}
+.csparam trestart = {trestart}
+.csparam tend     = {trestart + twindow}
+
+venvelope envelope 0 pwl(0 1 {tstop} 1 {tstop + 100u} 0 {trestart} 0 {trestart + 100u} 1)
+xpiezo    pzt_p pzt_n envelope piezo voc={2 * vdd}
+
+* Store, Kelvin-tied at the capacitor, with its load switched off while
+* stopped. The 50 mohm ESR keeps its companion conductance finite at short
+* steps.
+cstore    store esr    47u
+resr      esr   0      50m
+rload     store loaded 15.6k
+sload     loaded 0 envelope 0 loadswitch
+.model loadswitch sw vt=0.5 vh=0.1 ron=1 roff=1e12
+.ic v(store)={vdd}
+
+* tester side unpowered, as in the field
+vvddt      vddt         0 0
+rdischarge tm_discharge 0 10k
+rforce     tm_force     0 10k
+cen        tm_en        0 1p
+ccmp       tm_cmp       0 1p
+
+* The peak nodes hold picoamp charges, so gmin is lowered from 1 pS to 1 fS.
+* The trapezoidal method rings on the floating piezo, so it is damped.
+.options gmin=1e-15 xmu=0.45
+
+* ------------------------------------------------------------------------------
+* Peak and time above the gate rating after the restart
+* ------------------------------------------------------------------------------
+
+.save v(pzt_p) v(pzt_n) v(store) v(xdut.en)
+
+.control
+tran 2u $&tend 0 50u
+let half    = vdd / 2
+let vpzt    = (v(pzt_p) + v(pzt_n) + abs(v(pzt_p) - v(pzt_n))) / 2
+let over    = vpzt gt 5.5
+meas tran en_before find v(xdut.en) at=$&trestart
+meas tran vstore    find v(store) at=$&trestart
+meas tran vpeak     max vpzt from=$&trestart to=$&tend
+meas tran tover     integ over from=$&trestart to=$&tend
+meas tran t_en_rise when v(xdut.en)=$&half rise=1 from=$&trestart
+let restart_en_us = (t_en_rise - trestart) * 1e6
+let t_over_ms     = tover * 1000
+echo "en_before = $&en_before"
+echo "vstore = $&vstore"
+echo "restart_en_us = $&restart_en_us"
+if en_before > half
+  echo "EN was still high at the restart, so the run is void"
+else
+  echo "vpzt_restart_v = $&vpeak"
+  echo "t_over_ms = $&t_over_ms"
+end
+.endc
+
+.end
