@@ -38,7 +38,9 @@ xdis  idis idis 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=20 W=0.5 nf=1
 .save v(en) v(vctl) i(vmbias) i(vmdis) i(vvctl)
 
 .control
-tran 0.2u 1.2m 0 1u
+* The current settles within 20 us of EN, and at a 1 us maximum step the
+* settling time was 16% long. Halving the 0.1 us step moves it by under 1%.
+tran 0.02u 1.2m 0 0.1u
 
 meas tran ibias_end avg i(vmbias) from=1.1m to=1.2m
 meas tran idis_end  avg i(vmdis)  from=1.1m to=1.2m

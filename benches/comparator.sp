@@ -1,13 +1,19 @@
 * Conveil comparator bench
 
 * ------------------------------------------------------------------------------
-* comparator.sp            Comparator trip point and delay on its pass device
+* comparator.sp            Comparator trip points and delay on its pass device
 * ------------------------------------------------------------------------------
 
-* source in ohms, slopes in V/s
+* source in ohms, slopes in V/s, levels in V above the store
 .param rsource = 10
 .param fast    = 20
+.param slow    = 20
 .param turnon  = 2000
+.param steep   = 100
+.param top     = 0.4
+.param knee    = 0.1
+.param near    = 7m
+.param far     = 1m
 
 * ------------------------------------------------------------------------------
 * Blocks and fixtures
@@ -21,46 +27,45 @@ xidis  idis idis 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=1 L=10 ad=0.29 as=0.29 pd=2.
 cwvfwr vfwr 0 200f
 
 * store and enable
-
 vsto   vsto  0 {vdd}
 vctl   vctl  0 {vdd}
 venraw enraw 0 {vdd}
 ren    enraw en 10k
 
 * VFWR rises from 0.3 V below the store as at the start of conduction, then
-* falls through the store on the conduction ramp. The 10 ohm source keeps
-* VFWR on the ramp while the pass device conducts.
+* falls through the store, steeply down to the knee and on the conduction
+* ramp below it. The 10 ohm source keeps VFWR on the ramp while the pass
+* device conducts. Between near and far the ramp falls at the slow slope,
+* which equals the conduction ramp unless the slow run sets it.
+.param tknee = {2m + (top - knee) / steep}
+.param tnear = {tknee + (knee - near) / fast}
+.param tfar  = {tnear + (near - far) / slow}
 vbase  base 0 {vdd}
-vramp  ramp base pwl(0 -0.3 0.5m -0.3 {0.5m + 0.5/turnon} 0.2 2m 0.2 {2m + 0.25/fast} -0.05)
+vramp  ramp base pwl(0 -0.3 0.5m -0.3 {0.5m + (top + 0.3) / turnon} {top} 2m {top}
++                    {tknee} {knee} {tnear} {near} {tfar} {far} {tfar + 1m} {far - 1m * fast})
 rsrc   ramp vfwr {rsource}
 
-.save v(vfwr) v(vsto) v(vctl) v(cmp)
+* ------------------------------------------------------------------------------
+* Conduction ramp and slow ramp, figures from the post step
+* ------------------------------------------------------------------------------
+
+.save v(vfwr) v(vsto) v(cmp)
 
 .control
-* conduction ramp at 20 mV/ms
-tran 1u 15m
-let half = v(vctl)[0]/2
-set half = "$&half"
-let drop = v(vfwr) - v(vsto)
-meas tran ton  when v(cmp)=$half rise=1
-meas tran toff when v(cmp)=$half fall=1
-meas tran von  find drop at=ton
-meas tran voff find drop at=toff
-let vtrip_on_mv = von*1000
-let vtrip_mv = voff*1000
-print vtrip_on_mv vtrip_mv
-set vfast = "$&voff"
+set wr_singlescale
+set wr_vecnames
 
-* same ramp four times slower. A fixed delay moves the trip point in
-* proportion to the slope, so the two runs separate delay from threshold.
-alterparam fast = 5
+* The decision flips within one time step, because its nodes hold too little
+* charge for the truncation error to shorten the step. The maximum step is
+* therefore 0.25 us, at which halving it moved the delay by under 2%.
+tran 0.1u 13m 0 0.25u
+wrdata comparator_ramp.dat v(vfwr) v(vsto) v(cmp)
+
+* At 0.125 mV/ms the delay moves the static turn-off point by a few uV.
+alterparam slow = 0.125
 reset
-tran 1u 53m
-let drop = v(vfwr) - v(vsto)
-meas tran tslow when v(cmp)=$half fall=1
-meas tran vslow find drop at=tslow
-let delay_us = (vslow - $vfast)/(20 - 5)*1e6
-print delay_us
+tran 1u 60m 0 2u
+wrdata comparator_slow.dat v(vfwr) v(vsto) v(cmp)
 .endc
 
 .end

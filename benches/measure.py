@@ -17,6 +17,9 @@ GATE_RATING = 5.5
 PIEZO_CAPACITANCE = 0.2e-6
 INSULATION = 1e9
 
+# ramp slope at a comparator edge, taken over this span before it
+SLOPE_SPAN = 50e-6
+
 # store of the harvest and intermittent benches
 STORE_CAPACITANCE = 47e-6
 STORE_LOAD = 15.6e3
@@ -154,7 +157,27 @@ def output_energy(wave, start, stop, capacitance=STORE_CAPACITANCE, load=STORE_L
             + 0.5 * capacitance * (edges[1] ** 2 - edges[0] ** 2))
 
 
-def rectifier(wave, start, stop, voc, supply):
+def charge_gain(wave, voc, start, stop, capacitance=STORE_CAPACITANCE, load=STORE_LOAD):
+    """Charge the store takes in over the charge the source moves through the
+    electrodes, less one, over whole half-cycles of the source from start."""
+    time = wave["time"]
+    across = column(wave, "v(pzt_p)") - column(wave, "v(pzt_n)")
+    current = source_current(time, voc, column(wave, "v(envelope)"))
+    halves = round((stop - start) / (0.5 * PERIOD))
+    moved = 0.0
+    for half in range(halves):
+        first = start + half * 0.5 * PERIOD
+        last = first + 0.5 * PERIOD
+        edges = np.interp([first, last], time, across)
+        moved += abs(integral(time, current, first, last) - PIEZO_CAPACITANCE * (edges[1] - edges[0]))
+    store = column(wave, "v(vsto)")
+    edges = np.interp([start, stop], time, store)
+    taken = (integral(time, store / load, start, stop) + capacitance * (edges[1] - edges[0])
+             + integral(time, column(wave, "i(vmctl)"), start, stop))
+    return taken / moved - 1.0
+
+
+def rectifier(wave, start, stop, voc, supply, gain_limit=2e-3):
     time = wave["time"]
     window(wave, start, stop)
 
@@ -168,6 +191,13 @@ def rectifier(wave, start, stop, voc, supply):
         raise MeasureError(f"no energy flows into the electrodes ({energy_in:g} J)")
     energy_out = output_energy(wave, start, stop)
 
+    # A store taking in more charge than the electrodes deliver marks a
+    # simulation that makes charge, and its efficiency reads high.
+    gain = charge_gain(wave, voc, start, stop)
+    if gain > gain_limit:
+        raise MeasureError(f"the store takes in {100 * gain:.3g}% more charge than the source moves "
+                           "through the electrodes, so the run is void")
+
     pass_current = column(wave, "i(vmsto)")
     forward = integral(time, np.maximum(pass_current, 0.0), start, stop)
     reverse = integral(time, np.maximum(-pass_current, 0.0), start, stop)
@@ -180,6 +210,7 @@ def rectifier(wave, start, stop, voc, supply):
     return {
         "eff_pct": 100.0 * energy_out / energy_in,
         "qrev_pct": 100.0 * reverse / forward,
+        "qgain_pct": 100.0 * gain,
         "iq_ua": 1e6 * mean(time, column(wave, "i(vmctl)"), start, stop),
         "vdrop_mv": 1e3 * drop[inside].max(),
         "vpzt_max_v": electrode[inside].max(),
@@ -224,12 +255,20 @@ def intermittent(wave, stop_at, restart_at, supply, settle, voc):
     end = wave["time"][-1]
     fall = enable_edge(wave, supply, False, stop_at, restart_at, "fall during the stop")
     rise = enable_edge(wave, supply, True, restart_at, end, "rise after the restart")
+
+    # EN must stay high once it has risen after the restart.
+    drops = crossings(wave["time"], column(wave, "v(xdut.en)"), 0.5 * supply, False, rise, end)
+    if drops:
+        raise MeasureError(f"EN rose {1e3 * (rise - restart_at):.3g} ms after the restart and fell "
+                           f"again {1e3 * (drops[0] - restart_at):.3g} ms after it, so the run is void")
+
     start, stop = whole_cycles(rise + settle, end, restart_at)
     figures = rectifier(wave, start, stop, voc, supply)
     electrode = np.maximum(column(wave, "v(pzt_p)"), column(wave, "v(pzt_n)"))
     return {
         "restart_eff_pct": figures["eff_pct"],
         "restart_qrev_pct": figures["qrev_pct"],
+        "restart_qgain_pct": figures["qgain_pct"],
         "t_disable_ms": 1e3 * (fall - stop_at),
         "t_enable_us": 1e6 * (rise - restart_at),
         "t_over_ms": 1e3 * time_above(wave["time"], electrode, GATE_RATING, restart_at, end),
@@ -238,20 +277,88 @@ def intermittent(wave, stop_at, restart_at, supply, settle, voc):
 
 def standby(waves, span, supply, returned_limit=1e-12):
     """Worst store draw (VCTL plus any current drawn through VSTO) over the stop
-    cases, in nA. A current returned into the store voids the run."""
+    cases, in nA. A current returned into the store voids the run. A case
+    whose EN stays high counts its draw as it is, and en_fell_<case> says so."""
     figures = {}
+    faults = []
     for name, wave in waves.items():
         time = wave["time"]
         end = time[-1]
-        enable_edge(wave, supply, False, time[0], end - span, "fall before the settled span")
-        returned = mean(time, column(wave, "i(vmsto)"), end - span, end)
-        if returned > returned_limit:
-            raise MeasureError(f"stop {name}: {1e9 * returned:.3g} nA flows back into the "
-                               "store while the source is stopped")
         drawn = column(wave, "i(vmctl)") - column(wave, "i(vmsto)")
-        figures[f"istore_{name}_na"] = 1e9 * mean(time, drawn, end - span, end)
-    figures["istore_na"] = max(figures.values())
+        draw = 1e9 * mean(time, drawn, end - span, end)
+        returned = mean(time, column(wave, "i(vmsto)"), end - span, end)
+        fell = crossings(time, column(wave, "v(xdut.en)"), 0.5 * supply, False, time[0], end - span)
+        if returned > returned_limit:
+            faults.append(f"stop {name}: {1e9 * returned:.3g} nA flows back into the store")
+        figures[f"istore_{name}_na"] = draw
+        figures[f"en_fell_{name}"] = 1 if fell else 0
+    if faults:
+        raise MeasureError("; ".join(faults))
+    figures["istore_na"] = max(value for key, value in figures.items() if key.startswith("istore_"))
     return figures
+
+
+def before_edge(time, values, level, rising, start):
+    """Index of the last sample before values first cross level after start."""
+    outside = values > level if rising else values < level
+    found = np.nonzero(outside & (time > start))[0]
+    if not found.size:
+        return None
+    return found[0] - 1
+
+
+def decision_edges(name, wave, supply):
+    """Drop VFWR - VSTO and the last samples before the decision leaves its rail."""
+    time = wave["time"]
+    drop = column(wave, "v(vfwr)") - column(wave, "v(vsto)")
+    decision = column(wave, "v(cmp)")
+    if decision[0] > 0.1 * supply:
+        raise MeasureError(f"{name} ramp: the comparator starts on")
+    rise = before_edge(time, decision, 0.1 * supply, True, time[0])
+    if rise is None:
+        raise MeasureError(f"{name} ramp: the comparator never turns on")
+    high = before_edge(time, decision, 0.9 * supply, True, time[rise])
+    fall = None if high is None else before_edge(time, decision, 0.9 * supply, False, time[high + 1])
+    if fall is None:
+        raise MeasureError(f"{name} ramp: the comparator never turns off")
+    earlier = time[fall] - SLOPE_SPAN
+    slope = (drop[fall] - np.interp(earlier, time, drop)) / SLOPE_SPAN
+    if not slope < 0:
+        raise MeasureError(f"{name} ramp: the drop is not falling at turn-off")
+    return {"time": time, "drop": drop, "decision": decision, "rise": rise, "fall": fall,
+            "slope": slope}
+
+
+def comparator(ramp, slow, supply, slow_share=0.1):
+    """Turn-on point, static turn-off point and turn-off delay of the comparator."""
+    # Points are read at the last sample before the decision moves, because
+    # the pass device's own switching moves VFWR within the edge.
+    fast = decision_edges("conduction", ramp, supply)
+    static = decision_edges("slow", slow, supply)
+    if static["slope"] / fast["slope"] > slow_share:
+        raise MeasureError(f"the slow ramp falls at {-static['slope']:.3g} mV/ms, more than "
+                           f"{slow_share:g} of the conduction ramp's {-fast['slope']:.3g} mV/ms")
+    trip = static["drop"][static["fall"]]
+
+    # delay from the ramp crossing the static point to the gate edge
+    time = fast["time"]
+    turned_on = time[fast["rise"] + 1]
+    gate = crossings(time, fast["decision"], 0.5 * supply, False, turned_on)
+    crossed = crossings(time, fast["drop"], trip, False, turned_on)
+    if not gate or not crossed:
+        raise MeasureError("the conduction ramp has no gate edge or never crosses the static point")
+    delay = gate[0] - crossed[0]
+    if delay <= 0:
+        raise MeasureError(f"the gate edge comes {-1e6 * delay:.3g} us before the conduction ramp "
+                           "crosses the static turn-off point")
+
+    return {
+        "vtrip_mv": 1e3 * trip,
+        "vtrip_ramp_mv": 1e3 * fast["drop"][fast["fall"]],
+        "vtrip_on_mv": 1e3 * fast["drop"][fast["rise"]],
+        "slow_ramp_mv_per_ms": -static["slope"],
+        "delay_us": 1e6 * delay,
+    }
 
 
 def startup(wave, target, supply, floor=0.25):
@@ -288,7 +395,8 @@ def startup(wave, target, supply, floor=0.25):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="measure.py")
-    parser.add_argument("bench", choices=["harvest", "intermittent", "standby", "startup"])
+    parser.add_argument("bench", choices=["harvest", "intermittent", "standby", "startup",
+                                          "comparator"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--supply", type=float)
     parser.add_argument("--cycles", type=int, default=10)
@@ -297,7 +405,7 @@ def main(argv=None):
     parser.add_argument("--restart", type=float)
     parser.add_argument("--settle", type=float, default=1e-3)
     parser.add_argument("--span", type=float, default=0.1)
-    parser.add_argument("--cases", default="top,mid,zero")
+    parser.add_argument("--cases", default="top,mid,zero,weak")
     parser.add_argument("--target", type=float, default=2.0)
     parser.add_argument("--voc", type=float, help="open-circuit peak, default twice the store")
     args = parser.parse_args(argv)
@@ -315,6 +423,8 @@ def main(argv=None):
         elif args.bench == "intermittent":
             figures = intermittent(wave("intermittent"), args.stop, args.restart, supply,
                                    args.settle, voc)
+        elif args.bench == "comparator":
+            figures = comparator(wave("comparator_ramp"), wave("comparator_slow"), supply)
         elif args.bench == "standby":
             waves = {case: wave("standby_" + case) for case in args.cases.split(",")}
             figures = standby(waves, args.span, supply)

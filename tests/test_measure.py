@@ -93,6 +93,25 @@ def test_output_energy_rising_store():
     assert energy == pytest.approx(loaded + stored, rel=1e-4)
 
 
+def balanced_wave(gain):
+    # control current set so that the store takes in (1 + gain) times the
+    # charge the source moves through the electrodes, 2 IPEAK / OMEGA a half-cycle
+    wave = rectifier_wave()
+    moved = 2 * IPEAK / OMEGA / (0.5 * measure.PERIOD)
+    wave["i(vmctl)"] = np.full_like(wave["time"], (1 + gain) * moved - SUPPLY / measure.STORE_LOAD)
+    return wave
+
+
+def test_harvest_charge_gain_known_answer():
+    figures = measure.harvest(balanced_wave(-0.01), 10, 4, SUPPLY, VOC)
+    assert figures["qgain_pct"] == pytest.approx(-1.0, abs=0.01)
+
+
+def test_harvest_store_gaining_charge_voids_the_run():
+    with pytest.raises(measure.MeasureError, match="more charge"):
+        measure.harvest(balanced_wave(0.01), 10, 4, SUPPLY, VOC)
+
+
 def test_harvest_swapped_electrodes_are_not_accepted():
     wave = rectifier_wave()
     wave["v(pzt_p)"], wave["v(pzt_n)"] = wave["v(pzt_n)"], wave["v(pzt_p)"]
@@ -164,6 +183,15 @@ def test_intermittent_missing_enable_edge_voids_the_run(falls, rises):
         measure.intermittent(wave, stop_at, restart_at, SUPPLY, 1e-3, VOC)
 
 
+def test_intermittent_enable_falling_after_restart_voids_the_run():
+    wave, stop_at, restart_at = intermittent_wave()
+    time = wave["time"]
+    dropped = (time > restart_at + 6e-3) & (time < restart_at + 9e-3)
+    wave["v(xdut.en)"] = np.where(dropped, 0.0, wave["v(xdut.en)"])
+    with pytest.raises(measure.MeasureError, match="fell again 6 ms after"):
+        measure.intermittent(wave, stop_at, restart_at, SUPPLY, 1e-3, VOC)
+
+
 # ------------------------------------------------------------------------------
 # Standby
 # ------------------------------------------------------------------------------
@@ -188,6 +216,16 @@ def test_standby_takes_worst_case(first, second):
     assert figures["istore_na"] == pytest.approx(40.0)
 
 
+@pytest.mark.parametrize("worst", ["top", "mid", "zero", "weak"])
+def test_standby_takes_worst_of_four_stops(worst):
+    draws = {"top": 12.0, "mid": 20.0, "zero": 8.0, "weak": 15.0}
+    draws[worst] = 45.0
+    figures = measure.standby({name: standby_wave(draw) for name, draw in draws.items()}, 0.1, 3.3)
+    for name, draw in draws.items():
+        assert figures[f"istore_{name}_na"] == pytest.approx(draw)
+    assert figures["istore_na"] == pytest.approx(45.0)
+
+
 def test_standby_current_returned_into_store_voids_the_run():
     wave = standby_wave(10.0)
     wave["i(vmsto)"] = np.where(wave["time"] < 0.4, 0.0, 1.5e-6)
@@ -202,11 +240,113 @@ def test_standby_draw_through_vsto_counts():
     assert figures["istore_top_na"] == pytest.approx(10.0)
 
 
-def test_standby_needs_enable_to_fall():
-    wave = standby_wave(10.0)
-    wave["v(xdut.en)"] = np.full_like(wave["time"], 3.3)
-    with pytest.raises(measure.MeasureError):
-        measure.standby({"top": wave}, 0.1, 3.3)
+def test_standby_counts_a_case_whose_enable_stays_high():
+    awake = standby_wave(222.0)
+    awake["v(xdut.en)"] = np.full_like(awake["time"], 3.3)
+    figures = measure.standby({"top": standby_wave(10.0), "weak": awake}, 0.1, 3.3)
+    assert figures["en_fell_top"] == 1
+    assert figures["en_fell_weak"] == 0
+    assert figures["istore_na"] == pytest.approx(222.0)
+
+
+# ------------------------------------------------------------------------------
+# Comparator
+# ------------------------------------------------------------------------------
+# The drop rises through the turn-on point, then falls at 16 mV/ms, or at
+# 0.25 mV/ms from 10 mV on the slow ramp. The decision falls a fixed time after
+# the drop crosses 4 mV, and the drop then steps up by 0.8 mV as the pass opens.
+
+TRIP = 4e-3
+CONDUCTION = -16.0
+SLOW = -0.25
+
+
+def comparator_wave(slow_slope, off_delay, step=1e-6, kick=0.8e-3):
+    fall_start = 2e-3
+    near = fall_start + (10e-3 - 0.2) / CONDUCTION
+    end = near + (-5e-3 - 10e-3) / slow_slope
+    time = np.arange(0.0, end, step)
+    drop = np.interp(time, [0, 0.5e-3, 0.75e-3, fall_start, near, end],
+                     [-0.3, -0.3, 0.2, 0.2, 10e-3, -5e-3])
+    turn_on = np.interp(0.16, drop[time < 1e-3], time[time < 1e-3]) + 10e-6
+    crossed = near + (TRIP - 10e-3) / slow_slope
+    turn_off = crossed + off_delay
+    drop = drop + np.where(time > turn_off, kick, 0.0)
+    decision = np.where((time > turn_on) & (time < turn_off), SUPPLY, 0.0)
+    return {"time": time, "v(vfwr)": SUPPLY + drop, "v(vsto)": np.full_like(time, SUPPLY),
+            "v(cmp)": decision}
+
+
+def test_comparator_known_answers():
+    ramp = comparator_wave(CONDUCTION, 20e-6)
+    slow = comparator_wave(SLOW, 30e-6, step=2e-6)
+    figures = measure.comparator(ramp, slow, SUPPLY)
+    static = TRIP + SLOW * 30e-6
+    assert figures["vtrip_mv"] == pytest.approx(1e3 * static, abs=1e-3)
+    assert figures["vtrip_ramp_mv"] == pytest.approx(1e3 * (TRIP + CONDUCTION * 20e-6), abs=0.02)
+    assert figures["vtrip_on_mv"] == pytest.approx(160.0 + 2000 * 10e-6 * 1e3, abs=2.5)
+    assert figures["slow_ramp_mv_per_ms"] == pytest.approx(0.25, rel=1e-3)
+    # the decision steps between samples, so its 50% point lies half a step early
+    expected = 20e-6 - (TRIP - static) / -CONDUCTION - 0.5e-6
+    assert figures["delay_us"] == pytest.approx(1e6 * expected, abs=0.02)
+
+
+def test_comparator_slow_turn_on_edge():
+    ramp = comparator_wave(CONDUCTION, 20e-6)
+    slow = comparator_wave(SLOW, 30e-6, step=2e-6)
+    for wave in (ramp, slow):
+        time = wave["time"]
+        start = time[np.argmax(wave["v(cmp)"] > 0)]
+        rising = (time >= start) & (time < start + 20e-6)
+        wave["v(cmp)"] = np.where(rising, SUPPLY * (time - start) / 20e-6, wave["v(cmp)"])
+    figures = measure.comparator(ramp, slow, SUPPLY)
+    assert figures["vtrip_mv"] == pytest.approx(1e3 * (TRIP + SLOW * 30e-6), abs=1e-3)
+
+
+def test_comparator_negative_delay_fails():
+    ramp = comparator_wave(CONDUCTION, -20e-6)
+    slow = comparator_wave(SLOW, 30e-6, step=2e-6)
+    with pytest.raises(measure.MeasureError, match="before the conduction ramp"):
+        measure.comparator(ramp, slow, SUPPLY)
+
+
+def test_comparator_swapped_ramps_fail():
+    ramp = comparator_wave(CONDUCTION, 20e-6)
+    slow = comparator_wave(SLOW, 30e-6, step=2e-6)
+    with pytest.raises(measure.MeasureError, match="slow ramp"):
+        measure.comparator(slow, ramp, SUPPLY)
+
+
+def test_comparator_inverted_decision_fails():
+    ramp = comparator_wave(CONDUCTION, 20e-6)
+    slow = comparator_wave(SLOW, 30e-6, step=2e-6)
+    ramp["v(cmp)"] = SUPPLY - ramp["v(cmp)"]
+    with pytest.raises(measure.MeasureError, match="starts on"):
+        measure.comparator(ramp, slow, SUPPLY)
+
+
+def test_comparator_never_turning_off_fails():
+    ramp = comparator_wave(CONDUCTION, 20e-6)
+    slow = comparator_wave(SLOW, 1.0, step=2e-6)
+    with pytest.raises(measure.MeasureError, match="never turns off"):
+        measure.comparator(ramp, slow, SUPPLY)
+
+
+def test_comparator_missing_input_fails(tmp_path):
+    write(tmp_path / "comparator_ramp.dat", comparator_wave(CONDUCTION, 20e-6))
+    assert measure.main(["comparator", "--dir", str(tmp_path), "--supply", "2.0"]) == 1
+    wave = comparator_wave(SLOW, 30e-6, step=2e-6)
+    del wave["v(cmp)"]
+    write(tmp_path / "comparator_slow.dat", wave)
+    assert measure.main(["comparator", "--dir", str(tmp_path), "--supply", "2.0"]) == 1
+
+
+def test_comparator_command_prints_figures(tmp_path, capsys):
+    write(tmp_path / "comparator_ramp.dat", comparator_wave(CONDUCTION, 20e-6))
+    write(tmp_path / "comparator_slow.dat", comparator_wave(SLOW, 30e-6, step=2e-6))
+    assert measure.main(["comparator", "--dir", str(tmp_path), "--supply", "2.0"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["delay_us"]) == pytest.approx(19.05, abs=0.02)
 
 
 # ------------------------------------------------------------------------------
