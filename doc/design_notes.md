@@ -98,6 +98,43 @@ failed, its cause and the fix taken.
     between resistor and junction stalled the tt lead-in at the first
     sequencer step.
 
+13. **A parked node drew microamps with EN high.** With EN forced and a
+    node lifted slowly through its threshold, the full-swing second stage
+    and the 0.42/20 keeper pair drew 2.8 uA above the detector's level at
+    tt (detector_park bench). While EN is high the second stages and a
+    hysteresis branch now take 3 nA each from the bias, and the keeper and
+    full-swing pull-up act only while EN is low. The excess is 1.6 to 5 nA
+    at tt and ss_cold, averaged over 10 ms.
+14. **A parked node still draws with EN low.** With no bias, the first stage
+    keeps its 0.42/20 keeper pair, and a node held just below its threshold
+    draws 51 to 983 nA (detector_park, 10 ms average), against the 20 nA
+    row. Keepers fed from leakage were sized from operating points: a
+    30/0.5 PMOS with its gate at VCTL leaks 29 fA at tt against 50 fA for
+    the 1/2 input NMOS, and a 100 um2 pd2nw junction leaks 1.6 fA, so
+    neither holds the first stage at every corner. A native NMOS limiter
+    (212 pA at tt) needs its own isolated well. Clamping the stages low
+    with EN low and waking only on a capacitive kick was tried as well: the
+    park bench showed EN relaxing at the hold time, and a slowly rising
+    vibration or a start-up from an empty store never woke it, so it was
+    dropped. The row stays open.
+15. **A node parked by its own pull-down with EN forced.** At ff_hot the
+    hold node, lifted by a VFWR held 0.2 to 0.5 V above the store, settles
+    where the pull-down switched by its first stage balances the replica,
+    and the request gate then draws 227 nA. The same occurs with the
+    first-cut replica size. It is part of the open row above.
+16. **Restart overstress, clamp and kicks.** The planned junction clamp
+    cannot hold the electrode at 5.5 V: a 400 um2 pd2nw diode needs 0.82 to
+    0.99 V for 1 mA over the corners, and 2500 um2 still 0.75 to 0.95 V.
+    Capacitors of 0.6 pF and then 2 pF from each peak node to the hold node
+    woke EN 0.73 ms into a restart that lifts the other electrode from VSS,
+    but did nothing when the electrode already holding its node high rises
+    again, because the hold node's pull-down took the slow kick, and the
+    start-up bench then stopped at ff_hot. They were dropped. A 10/0.5
+    replica PMOS in place of 2/2 lowers the worst restart peak from 5.92 to
+    5.81 V at tt and from 6.14 to 6.12 V at ss_cold (restart bench, phase
+    90). The comparator's input branch drains the resting electrode during
+    the disable delay, so after a full disable the electrode rests near
+    1.7 V, not at the store.
 ## 3 Bias, level shifters and sequencer
 
 1. **Bias current rose with the supply.** ibias rose 30% from 2 to 5 V at tt
@@ -165,3 +202,32 @@ failed, its cause and the fix taken.
    insulation loss, and output energy from the store voltage, its
    capacitance and its load. The decks damp the trapezoidal method with
    `xmu=0.45`.
+4. **Start-up stalled at the fast corner.** With the store empty, every node
+   sat within microvolts of VSS for the first millisecond and the ff_hot run
+   stopped (time step too small on the store ammeter) or crawled at 0.45 to
+   0.6 ms once the detector changed. The deck lost its store ammeters, which
+   the measurement never used, and gained a 1 Tohm shunt from every node to
+   VSS, at most 5 pA a node against the microamps of the start-up.
+5. **Restart bench left the block unpowered.** The first restart deck joined
+   VSTO and VCTL to nothing, and the electrodes swung to 11.8 V. The block is
+   now Kelvin-tied at the store, and the store load is switched with the
+   vibration, because without a load the store rose to 5.38 V before the
+   restart.
+
+## 5 Layout
+
+1. **Generators draw at the origin.** Magic's `_draw` procedures ignore the
+   box, and they expect Magic's default units: with `units microns` set
+   first, every device came out about 200 times too small. The scripts make
+   one subcell per device size, place it with `getcell`, and switch to
+   `units default` around each generator call.
+2. **Comparator wiring tripled the turn-off delay.** With every shared net on
+   risers at the left edge, node y carried 82 fF and req 50 fF of wiring
+   (estimated 5 and 3 fF), and y ran beside nets that switch against it. The
+   whole-block turn-off delay went from 21 to 67 us and the turn-on point ran
+   past the end of the bench's ramp. y and req now have their own risers
+   between the two halves of the bottom band, with empty tracks beside them:
+   40 fF and 19 fF, and 37 to 50 us of delay.
+3. **A bench shunt fed the comparator.** A 100 Mohm shunt across the bias
+   source of the comparator's own bench added 25 to 42 nA to its 100 nA. It
+   was removed.
