@@ -30,10 +30,15 @@ rsourcef vfwr  0 1k
 bsourceb 0 vbulk i = max(v(vfwr), vdd) / 1k
 rsourceb vbulk 0 1k
 
-* store sense through the store wiring, control supply
+* store sense through the store wiring
 bsources 0 vsto i = vdd / 100
 rsources vsto 0 100
-vvctl    vctl 0 {vdd}
+* control supply through 10 ohm of store wiring with 100 pF at the block,
+* since an ideal source alone stopped the extracted detector at 5.0 V with a
+* time step too small on its branch
+vvctl    vctlsource 0 {vdd}
+rvctl    vctlsource vctl 10
+cvctl    vctl 0 100p
 
 * test inputs inactive, as level_up leaves them
 rdischarge discharge 0 10k

@@ -31,10 +31,15 @@ rsourcef vfwr  0 1k
 bsourceb 0 vbulk i = max(v(vfwr), vdd) / 1k
 rsourceb vbulk 0 1k
 
-* store sense, control supply with its ammeter
+* store sense through the store wiring
 bsources 0 vsto i = vdd / 100
 rsources vsto 0 100
-vvctl    vctl 0 {vdd}
+* control supply through 10 ohm of store wiring with 100 pF at the block,
+* since an ideal source alone stopped the extracted detector at 5.0 V with a
+* time step too small on its branch
+vvctl    vctlsource 0 {vdd}
+rvctl    vctlsource vctl 10
+cvctl    vctl 0 100p
 
 * test inputs as level_up drives them
 vdischarge dischargein 0 pwl(0 0 120.5m 0 120.6m {vdd} 125m {vdd} 125.1m 0
