@@ -62,6 +62,11 @@ cen en 0 30f
 * 35 pA sink, so it is lowered to 1 fS.
 .options gmin=1e-15
 
+* The trapezoidal method rang from step to step on the extracted detector's
+* small nodes and crawled for over ten minutes where EN falls at a 5.0 V
+* store, so it is damped as in the piezo benches.
+.options xmu=0.45
+
 * ------------------------------------------------------------------------------
 * Delay from the stop to EN falling through half the store voltage
 * ------------------------------------------------------------------------------

@@ -83,10 +83,10 @@ xbufforce force_logic   0 0 vddt vddt tm_force     sky130_fd_sc_hd__buf_2
 * Burst, then about 300 us clocked
 * ------------------------------------------------------------------------------
 
-* XSPICE devices cut trtol to 1 by default, which slows the vibration
-* burst. The bridges and the sequencer are event driven, so the analog
-* default is restored.
-.option xtrtol=7
+* XSPICE devices cut trtol to 1, which makes the vibration burst about three
+* times slower. It is kept, because with trtol 7 the extracted detector's EN
+* fall at a 2.0 V store retraced about 100 ns behind the sequencer and
+* ngspice stopped with a time reversal in the Icarus link.
 
 * Damped trapezoidal method, as in the piezo benches. The plain method was
 * not tried with the tester drive.

@@ -102,17 +102,22 @@ reading of the plan and the specification.
        after EN falls, and a plain inverter first stage then draws crowbar
        current from the store with nothing to limit it.
      - medium
-     - Each first stage is pulled up from the bias, which is off while EN is
-       low, so a node held at any voltage draws nothing. A node lifted slowly
-       from low to 0.7 to 0.95 V still draws up to 0.67 uA through its input
-       NMOS and keeper. Open.
-     - standby (cases mid and zero); the slow lift is pending
+     - Each first stage is pulled up from the bias, so a node held at any
+       voltage draws nothing while the bias is off. With EN high the second
+       stages and a hysteresis branch take 3 nA each from the bias, and a
+       peak node parked at its threshold adds 1.6 to 5 nA. With EN low the
+       keeper still sets the draw of a node parked just below its threshold,
+       51 to 983 nA, and the hold node parked by its own pull-down draws
+       227 nA at ff_hot with EN forced. Open, row parked_node.
+     - detector_park (row parked_node, pending)
    * - S2
      - A chip with an open peak diode passes the self-test, because the hold
        node alone holds EN high before the discharge step.
      - medium
-     - The sequencer is to disable the hold node's share of EN after releasing
-       force and require EN from the two peak nodes alone. Not built yet.
+     - The detector has a HOLD_OFF input that removes the hold node's share
+       of the request, so the sequencer can require EN from the two peak
+       nodes alone after releasing force. HOLD_OFF rests low. The sequencer
+       does not drive it yet.
      - sequencer_sim, not built yet (pending)
    * - S3
      - The standby bench stops at the store voltage, where the pass device has
@@ -206,53 +211,218 @@ are listed below.
      - Efficiency moved with the time step, because power was integrated
        from ammeter currents in series with the floating piezo.
      - high
-     - Energies now come from the source's own current, the electrode
-       voltages, and the store's voltage, capacitance and load. The figure
-       still moves with the step (93 to 99% at tt 2.0 V), so the step study
-       is open.
-     - harvest, intermittent; step study pending
+     - Energies come from the source's own current, the electrode voltages,
+       and the store's voltage, capacitance and load, and a run whose store
+       takes in more charge than the source moves through the electrodes
+       (more than 0.2%) is void. The step study (section 4) shows the
+       comparator, bias start-up, start-up and standby stops converged. At
+       tt 2.0 V the harvest efficiency follows the integrator's charge error
+       (efficiency close to 97.1% plus twice the charge gain), the finer run
+       stops at 0.95 ms, and no setting tried was converged. Open.
+     - make convergence (pending convergence_study)
    * - V2
      - Standby read one stop case of three, and the integrator pumped the
        resting electrode.
      - high
      - The store draw is the VCTL current plus any current drawn through
-       VSTO, a current returned into the store voids the run, and every stop
-       prints its figure. The decks use ``xmu=0.45``, under which the three
-       stops read alike. Stops at more phases and a weak vibration are not
-       added yet.
-     - standby at every corner
+       VSTO, a current returned into the store voids the run, and every case
+       prints its figure. The bench stops with the electrode at the store
+       voltage, at 1.5 V and near 0 V, and adds a weak vibration at half the
+       store's open-circuit peak. The stops read 0.052 nA at tt. The weak
+       vibration keeps EN high and draws 222 nA, so the row is open.
+     - standby at every corner (row standby_current, pending)
    * - V3
      - Restarts at a 5.0 V store overstress the converter gates.
      - high
-     - Open. The intermittent run at ff_hot prints 0.038 ms above 5.5 V. The
-       11 kohm well resistor of the peak diodes limits the electrode current
-       into the peak nodes, but no clamp is added yet.
-     - restart bench pending
+     - A restart that lifts the other electrode from VSS stays at 5.10 to
+       5.27 V. A restart that lifts the electrode which rested highest peaks
+       at 5.57 to 6.12 V, 0.016 to 0.17 ms above 5.5 V, because EN then waits
+       for passive conduction. A junction clamp, kick capacitors and a wider
+       replica were tried (design notes 2.16). Open.
+     - restart at every corner (row restart_overstress, pending)
    * - V4
      - The test-mode run stopped after the discharge step.
      - medium
      - An 11 kohm res_high_po joins each peak diode's well to its node, and the
        bench drives the electrodes as a production tester does, through
        5 kohm and 100 pF per pin, parked at 0 V after the burst.
-     - testmode at every corner, 4.3 to 6.8 us
+     - testmode at every corner
    * - V5
-     - The comparator bench prints a negative delay at ff_hot.
+     - The comparator bench printed a negative delay at ff_hot.
      - medium
-     - Open.
-     - comparator (stretch row, pending)
+     - The static trip point comes from a slow ramp, the delay runs from the
+       conduction ramp's crossing of that point to the gate edge, and a
+       negative delay fails the measurement. The delay is 37 to 51 us on the
+       drawn comparator.
+     - comparator at every corner
    * - V6
      - ss_cold runs aborted.
      - medium
      - Peak diodes of 5 x 5 um instead of 3 x 3 um cleared the ss_cold
        harvest, and a 100 us envelope ramp at the stop and restart cleared
-       the ss_cold intermittent run. The decks also lost their electrode
-       ammeters and gained 50 mohm of store ESR; neither was shown to be
-       needed on its own.
+       the ss_cold intermittent run. On the extracted detector the 5.0 V
+       disable-delay runs stopped at 7 ms on the ideal VCTL source, and the
+       detector benches now feed VCTL through 10 ohm with 100 pF.
      - every bench at ss_cold
    * - V7
      - EN dropped for 3 ms after a restart.
      - low
-     - Seen again at ff_hot: EN falls 3.9 ms after the restart and rises
-       2.6 ms later, before the efficiency window opens. Not seen at tt or
-       ss_cold. The guard that voids such a run is not added yet.
+     - EN falling after its first rise following the restart voids the
+       intermittent run. At ff_hot the first-cut detector fell 6.09 ms after
+       the restart, when the hold node timed out before the N node charged.
+       With the present detector EN stays high after it rises at tt and
+       ff_hot.
      - intermittent
+
+4 Step Study
+============
+
+``make convergence`` runs every bench of the main configuration once at tt
+with its own settings and once with every step and maximum step halved and
+reltol tightened, and prints both figures. A figure stands where the change
+is under 0.2 pp of efficiency, 0.02 pp of reverse charge, 10% of standby and
+2% of a time. The finer reltol is 2.5e-4 for the block benches and 5e-4 for
+the whole-block benches, which stop near 0.9 ms at 2.5e-4. The table below
+comes from one run of the study during this revision, with the drawn
+comparator and active diode and partly before the detector was drawn. It
+was not repeated on the final netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 18 14 14 14
+
+   * - Figure
+     - Where
+     - Settings
+     - Base
+     - Finer
+     - Stands
+   * - comparator.delay_us
+     - tt
+     - 0.25 us step
+     - 43.46 us
+     - 43.59 us
+     - yes (+0.3%)
+   * - bias_startup.t_settle_us
+     - 2.0 V, 5.0 V
+     - 0.1 us step
+     - 15.82, 12.26 us
+     - 15.81, 12.08 us
+     - yes (-0.1%, -1.5%)
+   * - startup.t_ready_ms
+     - tt
+     - 10 us, xmu=0.3
+     - 15.779 ms
+     - 15.788 ms
+     - yes (+0.06%)
+   * - standby, three stops
+     - 3.3 V
+     - 50 us, xmu=0.3
+     - 0.05177 nA
+     - 0.05179 nA
+     - yes
+   * - testmode.t_en_fall_us
+     - 2.0 V, 5.0 V
+     - 10 us, xmu=0.45
+     - 4.12, 2.50 us
+     - 3.91, 2.93 us
+     - no (-5%, +17%)
+   * - detector_delay.t_disable_ms
+     - 2.0 V
+     - 50 us
+     - 190.15 ms
+     - 190.30 ms
+     - yes (+0.08%)
+   * - detector_delay.t_disable_ms
+     - 5.0 V
+     - 50 us
+     - 716.37 ms
+     - none
+     - no, the finer run passed 30 min
+   * - harvest.eff_pct
+     - 2.0 V
+     - 10 us, xmu=0.45
+     - 97.05%
+     - none
+     - no, the finer run stopped at 0.95 ms
+   * - intermittent.restart_eff_pct
+     - tt
+     - 50 us, xmu=0.45
+     - 97.95%
+     - void
+     - no, the finer run made 0.97% of charge
+
+The harvest efficiency was also read under twelve other settings at tt
+2.0 V. It ranged from 93.1 to 99.7% and followed the charge that the
+integrator made or lost across the floating piezo: efficiency stayed within
+a few tenths of 97.1% plus twice the store's charge gain in percent. At the
+bench's own settings the charge gain is -0.03% at every corner, and the
+charge guard voids any run that gains more than 0.2%. Settings tried
+without a converged result: ``xmu`` of 0.3 and 0.2, the plain trapezoidal
+method, ``trtol=1`` (97.04% at 10 us, over 7 minutes at 5 us) and 10 pF from
+each electrode to VSS. The efficiency, restart efficiency, test-mode delay
+and 5.0 V disable-delay figures are therefore printed and held by their rows
+in CI, but not shown converged.
+
+5 Range Crossings
+=================
+
+``make crossings`` runs each block's shortest bench once at four corners
+that the specification's ranges allow beside the locked three, on the drawn
+blocks' extracted netlists: slow and cold with a 5.0 V store
+(slow_cold_high), fast and hot with a 2.0 V store (fast_hot_low), slow at
+-40 C with the passives at their low corner and a 2.0 V store
+(slow_passives_low), and fast at 85 C with the passives high and a 5.0 V
+store (fast_passives_high). Each row of those benches is printed against its
+limit. The results of the one run are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 22 30 24
+
+   * - Block and bench
+     - Row
+     - Result over the four crossings
+     - Worst at
+   * - whole path, harvest
+     - efficiency, reverse charge, current, drop, peak
+     - met: 96.87 to 98.71%, at most 0.00022%, 0.22 to 0.30 uA, 192 to
+       334 mV, at most 5.32 V
+     - fast_hot_low, slow_cold_high
+   * - whole path, harvest
+     - turn-on edges (printed)
+     - 2.5 a cycle, above the 2 expected
+     - fast_passives_high
+   * - active_diode, active_diode_cell
+     - pass resistance
+     - met: 28 to 80 ohm
+     - fast_hot_low
+   * - comparator, comparator_cell
+     - turn-off point
+     - met: 2.3 to 4.3 mV
+     - slow_cold_high
+   * - detector, detector_cell
+     - disable delay
+     - 114 to 738 ms at three crossings; the run at slow_cold_high stopped
+       at 7 ms with a time step too small on the ideal VCTL source
+     - slow_cold_high
+   * - bias, bias_startup
+     - bias start-up
+     - met: 12.5 to 17.2 us
+     - slow_passives_low
+   * - lock-out, startup
+     - start-up, lock-out release
+     - start-up met (11.8 to 17.5 ms); the release falls to 1.19 V at the two
+       fast crossings, as at ff_hot, where the row's lower bound does not
+       apply
+     - fast_hot_low
+   * - level shifters, testmode
+     - EN fall after discharge
+     - 7.9 and 8.6 us at the 5.0 V crossings; at the two 2.0 V crossings
+       the run printed 10.7 and 11.7 us but ngspice reported time reversal
+       in the Icarus link, which voids it
+     - fast_hot_low, slow_passives_low
+
+The detector bench's supply has since been given 10 ohm and 100 pF, which
+cleared the same stop in the 5.0 V disable-delay runs. The crossing study
+was not run again. The open crossings are listed in the pending list.

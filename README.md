@@ -90,13 +90,17 @@ the efficiency (eff_pct, with reverse charge, store current and drop):
 make harvest
 ```
 
-The tests, as run by `.ci/run`: build every netlist and the sequencer, run
-the measurement tests, run `signoff run` on every configuration in `signoff/`
-and print the pending list:
+The tests, as run by `.ci/run`: build every netlist, layout and the
+sequencer, run the measurement tests, run `signoff run` on every
+configuration in `signoff/` and print the pending list:
 
 ```
 make test
 ```
+
+Two studies run outside CI and are recorded in the design review record:
+the step study of every bench at tt (`make convergence`, over an hour) and
+the shortest bench of each block at the range crossings (`make crossings`).
 
 ## 4 Contents
 
@@ -105,9 +109,11 @@ The files of the project are listed below.
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells: nvc, active_diode, comparator, detector, bias, level_up, level_down |
+| `layout/` | Magic scripts of the drawn comparator, active diode and detector, and the picture script |
 | `spice/conveil.spice` | the hard block, joining the leaf cells |
 | `rtl/sequencer.sv` | self-test sequencer |
 | `benches/` | ngspice testbenches, piezo fixture, bench measurements |
-| `signoff/` | sign-off configuration, locked limits, pending list |
-| `tests/` | tests of the bench measurements and their inputs |
-| `doc/` | design review record and design notes |
+| `signoff/` | sign-off configurations (the block, and each drawn cell), locked limits, pending list |
+| `scripts/` | the step study and the range-crossing study |
+| `tests/` | tests of the bench measurements, their inputs, and the planted faults |
+| `doc/` | design review record, design notes, layout pictures |

@@ -214,6 +214,22 @@ failed, its cause and the fix taken.
    vibration, because without a load the store rose to 5.38 V before the
    restart.
 
+6. **Extracted detector at a 5.0 V store.** On the extracted detector the
+   disable-delay runs stopped at 7 ms with a time step too small on the
+   ideal VCTL source, and once VCTL was fed through 10 ohm with 100 pF the
+   mismatch runs crawled for over twelve CPU minutes each where EN falls,
+   with small nodes ringing from step to step. The detector benches now damp
+   the trapezoidal method with `xmu=0.45`. The tt 5.0 V delay moved from
+   756.09 to 756.04 ms, and the ten samples run in about three minutes.
+7. **Time reversal in the Icarus link after the drawn detector.** The
+   test-mode runs at a 2.0 V store printed their figure, but ngspice reported
+   a time reversal of 100 to 200 ns in the Icarus shim where EN falls, which
+   voids a run. A 1 us sequencer output delay did not help. The deck no
+   longer raises XSPICE's trtol to 7, which clears it at every corner and
+   makes the run about three times slower. The EN fall reads 7.2 to 18.1 us
+   against 2.5 to 12.1 us with trtol 7, so the figure moves with the step
+   control (see the step study).
+
 ## 5 Layout
 
 1. **Generators draw at the origin.** Magic's `_draw` procedures ignore the
