@@ -426,3 +426,82 @@ limit. The results of the one run are listed below.
 The detector bench's supply has since been given 10 ohm and 100 pF, which
 cleared the same stop in the 5.0 V disable-delay runs. The crossing study
 was not run again. The open crossings are listed in the pending list.
+
+6 Drawn Core
+============
+
+The comparator, the active diode and the detector are drawn by one Magic
+script each (``layout/``) from the kit's device generators. Each has its own
+configuration of kind analog with one row on the block alone, and the main
+configuration simulates their extracted netlists (capacitance only) in every
+whole-block bench. The NVC, the bias and the level shifters stay schematic
+with the estimated wire loads of the hard block. The drawn blocks are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 18 36
+
+   * - Block
+     - Matching
+     - Own row
+     - Area and wiring
+   * - comparator
+     - input pair as 4 um units in one row, A B A ... A with a shorted dummy
+       at each end, both centroids on the middle unit; the first-stage sinks
+       side by side; switches and output stage two rows away
+     - turn-off point, -5.6 to 5.6 mV at 2.0 and 5.0 V
+     - 11,157 um2; y 40 fF, req 19 fF after the wiring was moved
+   * - active_diode
+     - pass device as 15 fingers of 10/0.5 in the VBULK well with the bulk
+       selector and gate switch beside it, gate drive in its own VCTL well,
+       six metal2 straps on VFWR and VSTO
+     - pass resistance, at most 120 ohm at 2.0 V
+     - 892 um2, 133 fF
+   * - detector
+     - the N channel is the P channel's subcell placed mirrored; the two
+       7 pF capacitors side by side in the same orientation, about 250 um
+       from the request, lock-out and EN logic; sinks beside their
+       reference; peak drains inside p+ guard rings on VSS
+     - disable delay, 40 ms to 2 s at 2.0 V, 1 nA reference from the bench
+     - 95,727 um2, 3,066 fF
+
+The well of each peak diode is drawn about 16 x 9 um. Magic extracts the
+7 x 7 um p+ square that stands for the well junction (area 49 um2), but not
+the well's own junction of about 130 um2 to the substrate, so the extracted
+detector leaves out about 1.4 pA of hot leakage on each peak node at 5.0 V,
+4% of the 35 pA sink at ff_hot. That figure is scaled from an operating
+point of a 100 um2 pd2nw junction at ff, 85 C and 5.0 V (1.09 pA), run
+outside the benches; no bench includes it.
+
+7 Planted Faults
+================
+
+Each planted fault is a patch in ``tests/faults/`` that signoff applies to a
+copy of the project, rebuilds there, and must see fail the named item. Both
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 18 20
+
+   * - Fault
+     - What the patch does
+     - Caught by
+     - Configuration
+   * - reference_unit_count
+     - the detector's reference diode entered and drawn as 4 units of 1/20
+       instead of 28, so each one-unit sink carries about 250 pA instead of
+       35 pA; schematic and layout still match
+     - the disable-delay row at 2.0 V (19.7, 12.0 and 24.2 ms at tt,
+       ss_cold and ff_hot against 40 ms)
+     - detector
+   * - comparator_swapped_enable
+     - the gate of the output stage's enable NMOS (MAN2) wired to the
+       inverted enable instead of EN, in the layout script only
+     - LVS
+     - comparator
+
+The first circuit fault, aimed at the whole-block disable-delay row, timed
+out at ss_cold with a 5.0 V store and was replaced (design notes, section 5,
+item 4).

@@ -31,45 +31,64 @@ reaches the detector through level shifters.
 
 ## 1 Results
 
-The figures below come from the schematic (xschem netlists with estimated
-wire loads), from `signoff sim signoff/conveil.toml BENCH` runs of each bench
-at every corner on this revision. `signoff run signoff/conveil.toml` runs the
-same benches and writes its report to `build/signoff/conveil/report.json`. No
-block is drawn yet, so no figure comes from an extracted layout, and the model
-is not built. Open items are listed in `signoff/pending`, which CI prints.
+The figures below come from the CI run of the final revision of this
+change (`.ci/run` on a clean clone, 2026-12-23), which runs `signoff run` on
+every configuration. The comparator, the active diode and the detector are
+simulated from their extracted layouts (capacitance only), and the NVC, the
+bias and the level shifters from their schematics with estimated wire
+loads. signoff labels such mixed runs "on the schematic". No figure comes
+from the model, which is not built yet.
 
-The efficiency figures are not converged in time step yet. The harvest bench
-at tt and a 2.0 V store read 97.0% at its 10 us maximum step, 99.3% at 5 us,
-95.3% at 2.5 us, and 93.1% at 5 us without the damping of the trapezoidal
-method; a tighter reltol stalled the run. Every reading lies far above the
-75% limit, but no efficiency figure below is final until the step study is
-done (`convergence_study` in the pending list). The other figures have not
-been through that study either.
+A figure is given only where the step study (design review record,
+section 4) shows it converged: halving every step and tightening reltol at
+tt moved it by less than its tolerance. The other rows are still run and
+held by CI at every corner, and the table gives CI's verdict without a
+figure. The 2.0 V disable delay was studied on an earlier, schematic netlist of
+the detector, before the detector benches gained `xmu=0.45`, which moved
+the figure on the drawn detector by 0.1%.
+Open items are listed in `signoff/pending`, which CI prints.
 
-The rows of the specification are listed below, each with the bench that
-produced its figure. The tt column is the schematic at 27 C, and the corners
-column gives the lowest and highest figure over tt, ss_cold and ff_hot.
+The rows of the specification are listed below. The corners column gives
+the lowest and highest figure over tt, ss_cold and ff_hot.
 
 | Row | Limit | tt | Corners | Bench |
 |---|---|---|---|---|
-| Efficiency, store 2.0 V | at least 75% | 97.0% | 96.8 to 97.3% | harvest, vdd 2.0 |
-| Efficiency, store 3.3 V | at least 75% | 98.2% | 98.0 to 98.4% | harvest, vdd 3.3 |
-| Efficiency, 2.0 V, 10 mismatch samples | at least 75% | 96.99 to 97.04% | tt only | harvest, vdd 2.0, samples |
-| Reverse charge per cycle | at most 2% | 0.0001% (2.0 V) | up to 0.0002% | harvest |
-| Store current while harvesting, 3.3 V | at most 3 uA | 0.24 uA | tt only | harvest, vdd 3.3 |
-| Standby store current, 3.3 V | at most 50 nA | 0.050 nA | 0.015 to 1.64 nA | standby, worst of three stops |
-| Disable delay, 2.0 V and 5.0 V | 40 ms to 2 s | 190 ms, 717 ms | 132 to 909 ms | detector_delay |
-| Disable delay, 10 mismatch samples | 40 ms to 2 s | 178 to 846 ms | tt only | detector_delay, samples |
-| Start-up from an empty 1 uF store | at most 50 ms | 15.7 ms | 10.9 to 17.3 ms | startup |
-| Test mode, EN fall after discharge | at most 100 us | 4.3 us, 5.4 us | 4.3 to 6.8 us | testmode, vdd 2.0 and 5.0 |
-| Whole circuit after a stop and restart | at least 75% | 97.96% | 97.1 to 98.2% | intermittent |
-| Bias start-up, 2.0 V and 5.0 V | at most 1000 us | 17.8 us, 12.3 us | 9.6 to 24.2 us | bias_startup |
-| Lock-out release (project row) | 1.5 to 2.0 V | 1.59 V | 1.19 to 1.93 V | startup |
+| Efficiency, store 2.0 and 3.3 V | at least 75% | met, not converged | met at every corner | harvest |
+| Efficiency, 2.0 V, 10 mismatch samples | at least 75% | met, not converged | tt only | harvest |
+| Reverse charge per cycle | at most 2% | met, not converged | met at every corner | harvest |
+| Store current while harvesting, 3.3 V | at most 3 uA | met, not converged | tt only | harvest |
+| Standby store current, 3.3 V | at most 50 nA | missed: the weak-vibration case | missed; the three stops read 0.017 to 1.65 nA | standby (pending) |
+| Disable delay, 2.0 V | 40 ms to 2 s | 201 ms | 158 to 201 ms | detector_delay |
+| Disable delay, 5.0 V | 40 ms to 2 s | met, not converged | met at every corner | detector_delay |
+| Disable delay, 2.0 V, 10 mismatch samples | 40 ms to 2 s | 182 to 230 ms | tt only | detector_delay |
+| Disable delay, 5.0 V, 10 mismatch samples | 40 ms to 2 s | met, not converged | tt only | detector_delay |
+| Start-up from an empty 1 uF store | at most 50 ms | 15.8 ms | 11.8 to 17.5 ms | startup |
+| Test mode, EN fall after discharge | at most 100 us | met, not converged | met at every corner | testmode |
+| Whole circuit after a stop and restart | at least 75% | met, not converged | met at every corner | intermittent |
+| Bias start-up, 2.0 and 5.0 V | at most 1000 us | 15.8 and 12.3 us | 9.8 to 21.2 us | bias_startup |
 | Model against transistors | at most 3 pp | not built | | model (pending) |
 
-The stretch rows read 0.050 nA of standby at tt (goal 0.1 nA) and 97.7%
-efficiency at a 2.5 V store (goal 85%). The test-mode bench drives the
-electrodes as a production tester does, through 5 kohm and 100 pF per pin.
+The project's own rows are listed below.
+
+| Row | Limit | Result in CI | Bench |
+|---|---|---|---|
+| Peak VFWR - VSTO while conducting | at most 500 mV | met at every corner, not converged | harvest |
+| Peak electrode voltage, 5.0 V store | at most 5.5 V | met at every corner, not converged | harvest |
+| Lock-out release (tt, ss_cold) | 1.5 to 2.0 V | 1.61 V at tt, 1.94 V at ss_cold | startup |
+| Parked detector node | at most 20 nA | missed, not studied (pending) | detector_park |
+| Restart peak, 5.0 V store, four phases | at most 5.5 V | missed, not studied (pending) | restart |
+| Comparator turn-off point (own configuration) | -5.6 to 5.6 mV | met at every corner | comparator_cell |
+| Pass resistance at 2.0 V (own configuration) | at most 120 ohm | met at every corner | active_diode_cell |
+| Disable delay at 2.0 V (own configuration) | 40 ms to 2 s | met at every corner | detector_cell |
+
+The comparator's turn-off delay on the conduction ramp is 43.5 us at tt
+and 36.9 to 50.5 us over the corners (a printed row, converged in the step
+study). The drawn blocks pass DRC, LVS and extraction in their own
+configurations. Their layouts are shown below.
+
+![Comparator](doc/img/comparator_layout.png)
+![Active diode](doc/img/active_diode_layout.png)
+![Detector](doc/img/detector_layout.png)
 
 ## 2 Tools
 

@@ -227,7 +227,7 @@ failed, its cause and the fix taken.
    voids a run. A 1 us sequencer output delay did not help. The deck no
    longer raises XSPICE's trtol to 7, which clears it at every corner and
    makes the run about three times slower. The EN fall reads 7.2 to 18.1 us
-   against 2.5 to 12.1 us with trtol 7, so the figure moves with the step
+   against 6.6 to 15.6 us with trtol 7, so the figure moves with the step
    control (see the step study).
 
 ## 5 Layout
@@ -247,3 +247,16 @@ failed, its cause and the fix taken.
 3. **A bench shunt fed the comparator.** A 100 Mohm shunt across the bias
    source of the comparator's own bench added 25 to 42 nA to its 100 nA. It
    was removed.
+4. **Planted circuit fault timed out.** The first circuit fault widened the
+   bias's PTAT resistors eightfold and was aimed at the whole-block
+   disable-delay row, which a fault reruns at every corner and both store
+   voltages. In the CI run of 2026-12-23 five of its six runs read 16 to
+   95 ms, but the run at ss_cold and a 5.0 V store did not finish within
+   its 30 minutes, and a fault that cannot run is no catch. A second try,
+   the bias's 14-unit detector reference entered at L=1 instead of L=8, read
+   9.6 ms at tt and 2.0 V but also ran for over 10 CPU minutes at ss_cold and
+   5.0 V before it was stopped. The fault now sits in the detector itself,
+   schematic and layout alike (its reference diode as 4 units instead of
+   28), and is caught by the detector's own disable-delay row at 2.0 V:
+   19.7, 12.0 and 24.2 ms at tt, ss_cold and ff_hot in `signoff sim` runs of
+   the faulted copy, each under a minute.
