@@ -107,8 +107,11 @@ reading of the plan and the specification.
        stages and a hysteresis branch take 3 nA each from the bias, and a
        peak node parked at its threshold adds 1.6 to 5 nA. With EN low the
        keeper still sets the draw of a node parked just below its threshold,
-       51 to 983 nA, and the hold node parked by its own pull-down draws
-       227 nA at ff_hot with EN forced. Open, row parked_node.
+       51 to 991 nA. With EN high the bench reads 1.5, 12.6 and 490 nA at
+       ss_cold, tt and ff_hot on the extracted detector (CI run of
+       2026-12-23); the 490 nA case has not been traced to its node, and a
+       an earlier run had found the hold node parked by its own pull-down
+       drawing 227 nA there. Open, row parked_node.
      - detector_park (row parked_node, pending)
    * - S2
      - A chip with an open peak diode passes the self-test, because the hold
@@ -130,67 +133,103 @@ reading of the plan and the specification.
 2 Run Time
 ==========
 
-Finding R3 asks for the CPU time of every bench. The table below gives the
-user CPU time of one ``signoff sim signoff/conveil.toml BENCH`` call for each
-bench on the schematic, which runs every corner, store voltage and mismatch
-sample that CI runs, as timed by the shell on this machine (one ngspice
-thread a run, 8 cores). The budget column is the plan's, per run.
+Finding R3 asks for the CPU time of every bench. The table below comes from
+the CI run of 2026-12-23 on a clean clone (``.ci/run`` with an empty HOME,
+commit "Circuit fault moved into the detector's reference mirror", 8 cores).
+Each run is one ngspice thread, so the time of a run is the span from its
+deck being written to its last output file, summed over the runs of the
+bench; with up to 8 runs at once on 8 cores that span is close to its CPU
+time. The budget column is the plan's, per run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 14 22 22 22
+   :widths: 22 12 18 18 16
 
-   * - Bench
+   * - Bench (configuration)
      - Runs in CI
-     - CPU of all runs
-     - Wall time
+     - Time of all runs
+     - Longest run
      - Budget per run
-   * - harvest
-     - 20
-     - 6.0 min
-     - 70 s
-     - 90 s
-   * - intermittent
-     - 3
-     - 5.7 min
-     - 218 s
-     - 5 min
-   * - standby
-     - 3
-     - 5.1 min (three stops a run)
-     - 105 s
-     - 3 min
-   * - detector_delay
+   * - detector_delay (conveil)
      - 26
-     - 16.1 min
-     - 157 s
+     - 1,002 s
+     - 66 s
      - 60 s
-   * - startup
+   * - testmode (conveil)
+     - 6
+     - 735 s
+     - 493 s
+     - 60 s
+   * - standby (conveil)
      - 3
+     - 549 s (four cases a run)
+     - 185 s
+     - 3 min
+   * - restart (conveil)
+     - 12
+     - 486 s
+     - 43 s
+     - not budgeted
+   * - harvest (conveil)
+     - 20
+     - 451 s
+     - 27 s
+     - 90 s
+   * - intermittent (conveil)
+     - 3
+     - 225 s
+     - 79 s
+     - 5 min
+   * - comparator (conveil)
+     - 3
+     - 97 s
+     - 33 s
+     - not budgeted
+   * - detector_cell (detector)
+     - 3
+     - 87 s
      - 29 s
+     - not budgeted
+   * - startup (conveil)
+     - 3
+     - 35 s
      - 12 s
      - 60 s
-   * - testmode
-     - 6
-     - 2.1 min
-     - 91 s
-     - 60 s
-   * - bias_startup
-     - 6
-     - 5 s
-     - 2 s
-     - 10 s
-   * - comparator
+   * - detector_park (conveil)
      - 3
-     - 67 s
+     - 26 s
+     - 10 s
+     - not budgeted
+   * - bias_startup (conveil)
+     - 6
      - 23 s
+     - 4 s
+     - 10 s
+   * - comparator_cell (comparator)
+     - 6
+     - 8 s
+     - 1 s
+     - not budgeted
+   * - active_diode_cell (active_diode)
+     - 3
+     - 1 s
+     - 0 s
      - not budgeted
 
-Every bench now finishes at every corner, so no run reaches the 30 min limit
-of a run. The benches together take about 42 CPU minutes.
-One run of ``.ci/run`` on a clean clone, with the spec check taking 280 s of
-it, took 4 min 56 s of wall time and 30 CPU minutes on 8 cores, within the
-30 min aim and the 150 CPU minute budget.
+The benches take 3,722 s, 62 minutes, in all. The planted faults add the
+detector's three faulted disable-delay runs (28 s of wall time) and the
+comparator's LVS (2 s). The whole ``.ci/run``, with its package installs,
+netlists, layouts, DRC, LVS, extraction and tests, took 13 min 56 s of wall
+time and 64 CPU minutes (3,818 s user, 25 s system, by ``/usr/bin/time``),
+within the 30 min aim and the 150 CPU minute budget. The longest run, the
+test-mode bench at one corner (493 s), sets the wall time of the main
+configuration's spec check (750 s).
+
+Test mode and detector_delay exceed their planned budget per run. The
+test-mode runs lost XSPICE's raised trtol (design notes, section 4, item 7),
+which made them about three times slower, and the detector_delay runs now
+simulate the extracted detector with about 3 pF of wiring and device
+capacitance. Both stay inside the whole budget.
 
 3 Review of the First Cut
 =========================
@@ -234,10 +273,10 @@ are listed below.
    * - V3
      - Restarts at a 5.0 V store overstress the converter gates.
      - high
-     - A restart that lifts the other electrode from VSS stays at 5.10 to
-       5.27 V. A restart that lifts the electrode which rested highest peaks
-       at 5.57 to 6.12 V, 0.016 to 0.17 ms above 5.5 V, because EN then waits
-       for passive conduction. A junction clamp, kick capacitors and a wider
+     - A restart that lifts the other electrode from VSS stays at 5.12 to
+       5.35 V. A restart that lifts the electrode which rested highest peaks
+       at 5.52 to 6.10 V, 0.006 to 0.18 ms above 5.5 V, because EN then waits
+       for passive conduction (CI run of 2026-12-23). A junction clamp, kick capacitors and a wider
        replica were tried (design notes 2.16). Open.
      - restart at every corner (row restart_overstress, pending)
    * - V4
@@ -403,9 +442,9 @@ limit. The results of the one run are listed below.
      - slow_cold_high
    * - detector, detector_cell
      - disable delay
-     - 114 to 738 ms at three crossings; the run at slow_cold_high stopped
-       at 7 ms with a time step too small on the ideal VCTL source
-     - slow_cold_high
+     - met: 114 to 808 ms (second run); in the first run slow_cold_high
+       stopped at 7 ms with a time step too small on the ideal VCTL source
+     - slow_passives_low
    * - bias, bias_startup
      - bias start-up
      - met: 12.5 to 17.2 us
@@ -418,14 +457,22 @@ limit. The results of the one run are listed below.
      - fast_hot_low
    * - level shifters, testmode
      - EN fall after discharge
-     - 7.9 and 8.6 us at the 5.0 V crossings; at the two 2.0 V crossings
-       the run printed 10.7 and 11.7 us but ngspice reported time reversal
-       in the Icarus link, which voids it
-     - fast_hot_low, slow_passives_low
+     - met: 8.8 to 14.3 us (second run); in the first run the two 2.0 V
+       crossings printed 10.7 and 11.7 us but ngspice reported time
+       reversal in the Icarus link, which voids a run
+     - slow_passives_low
 
-The detector bench's supply has since been given 10 ohm and 100 pF, which
-cleared the same stop in the 5.0 V disable-delay runs. The crossing study
-was not run again. The open crossings are listed in the pending list.
+The detector bench's supply was then given 10 ohm and 100 pF, and the
+test-mode deck no longer raises XSPICE's trtol (design notes, section 4,
+item 7). A second run on the final netlists, ``python3 scripts/crossings.py
+--bench detector_cell --bench testmode -j 8`` on 2026-12-23, ran those two
+benches again at all four crossings: the detector's disable delay read
+807.75, 186.04, 113.99 and 738.39 ms and the test-mode EN fall 9.32, 11.15,
+14.26 and 8.77 us at slow_cold_high, fast_hot_low, slow_passives_low and
+fast_passives_high, with no stop and no time reversal. It took 8 minutes
+of wall time, most of it the test-mode run at slow_cold_high. The other
+benches were not run again. The open crossing, the turn-on edges at
+fast_passives_high, is in the pending list.
 
 6 Drawn Core
 ============

@@ -74,7 +74,7 @@ The project's own rows are listed below.
 |---|---|---|---|
 | Peak VFWR - VSTO while conducting | at most 500 mV | met at every corner, not converged | harvest |
 | Peak electrode voltage, 5.0 V store | at most 5.5 V | met at every corner, not converged | harvest |
-| Lock-out release (tt, ss_cold) | 1.5 to 2.0 V | 1.61 V at tt, 1.94 V at ss_cold | startup |
+| Lock-out release (tt, ss_cold) | 1.5 to 2.0 V | met at tt and ss_cold, not in the step study | startup |
 | Parked detector node | at most 20 nA | missed, not studied (pending) | detector_park |
 | Restart peak, 5.0 V store, four phases | at most 5.5 V | missed, not studied (pending) | restart |
 | Comparator turn-off point (own configuration) | -5.6 to 5.6 mV | met at every corner | comparator_cell |

@@ -107,7 +107,7 @@ failed, its cause and the fix taken.
     at tt and ss_cold, averaged over 10 ms.
 14. **A parked node still draws with EN low.** With no bias, the first stage
     keeps its 0.42/20 keeper pair, and a node held just below its threshold
-    draws 51 to 983 nA (detector_park, 10 ms average), against the 20 nA
+    draws 51 to 991 nA (detector_park, 10 ms average), against the 20 nA
     row. Keepers fed from leakage were sized from operating points: a
     30/0.5 PMOS with its gate at VCTL leaks 29 fA at tt against 50 fA for
     the 1/2 input NMOS, and a 100 um2 pd2nw junction leaks 1.6 fA, so
@@ -121,7 +121,9 @@ failed, its cause and the fix taken.
     hold node, lifted by a VFWR held 0.2 to 0.5 V above the store, settles
     where the pull-down switched by its first stage balances the replica,
     and the request gate then draws 227 nA. The same occurs with the
-    first-cut replica size. It is part of the open row above.
+    first-cut replica size. On the extracted detector the park bench reads
+    490 nA with EN high at ff_hot (CI run of 2026-12-23); which node sets
+    that figure was not traced. It is part of the open row above.
 16. **Restart overstress, clamp and kicks.** The planned junction clamp
     cannot hold the electrode at 5.5 V: a 400 um2 pd2nw diode needs 0.82 to
     0.99 V for 1 mA over the corners, and 2500 um2 still 0.75 to 0.95 V.
@@ -135,6 +137,18 @@ failed, its cause and the fix taken.
     90). The comparator's input branch drains the resting electrode during
     the disable delay, so after a full disable the electrode rests near
     1.7 V, not at the store.
+17. **A weak vibration keeps EN high.** The standby bench's weak case
+    drives the electrodes at half the store's open-circuit peak (1.65 V at a
+    3.3 V store), so nothing reaches the store. Both peak nodes stay above
+    their thresholds, which sit near 1.2 V of electrode at every store
+    voltage, so EN stays high and the comparator, bias and detector draw
+    168 to 279 nA from the store (standby, CI run of 2026-12-23) against the
+    50 nA row; the three stop cases read 0.017 to 1.65 nA. The cause is that
+    the thresholds are fixed and bias-free, not set against the store. A
+    threshold a few hundred millivolts below VSTO needs a store-referenced
+    level in each first stage while EN is low, where no bias runs; no such
+    stage has been tried in this revision. The row stays open.
+
 ## 3 Bias, level shifters and sequencer
 
 1. **Bias current rose with the supply.** ibias rose 30% from 2 to 5 V at tt
