@@ -34,9 +34,8 @@ reaches the detector through level shifters.
 The figures below come from one CI run (`.ci/run` on a clean clone,
 2026-12-23, at the commit that moved the planted circuit fault into the
 detector; the commits after it change documents and the pending list
-only), which runs
-`signoff run` on every configuration. The comparator, the active diode and the detector are
-simulated from their extracted layouts (capacitance only), and the NVC, the
+only), which runs `signoff run` on every configuration. The comparator,
+the active diode and the detector are simulated from their extracted layouts (capacitance only), and the NVC, the
 bias and the level shifters from their schematics with estimated wire
 loads. signoff labels such mixed runs "on the schematic". No figure comes
 from the model, which is not built yet.
