@@ -33,12 +33,12 @@ reaches the detector through level shifters.
 
 The figures below come from one CI run (`.ci/run` on a clean clone,
 2026-12-23, at the commit that moved the planted circuit fault into the
-detector; the commits after it change documents and the pending list
-only), which runs `signoff run` on every configuration. The comparator,
-the active diode and the detector are simulated from their extracted layouts (capacitance only), and the NVC, the
-bias and the level shifters from their schematics with estimated wire
-loads. signoff labels such mixed runs "on the schematic". No figure comes
-from the model, which is not built yet.
+detector; the commits after it change documents and the pending list only),
+which runs `signoff run` on every configuration. The comparator, the active
+diode and the detector are simulated from their extracted layouts
+(capacitance only), and the NVC, the bias and the level shifters from their
+schematics with estimated wire loads. signoff labels such mixed runs "on the
+schematic". No figure comes from the model, which is not built yet.
 
 A figure is given only where the step study (design review record,
 section 4) shows it converged: halving every step and tightening reltol at
