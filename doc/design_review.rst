@@ -109,7 +109,7 @@ reading of the plan and the specification.
        keeper still sets the draw of a node parked just below its threshold,
        51 to 991 nA. With EN high the bench reads 1.5, 12.6 and 490 nA at
        ss_cold, tt and ff_hot on the extracted detector (CI run of
-       2026-12-23); the 490 nA case has not been traced to its node, and a
+       2026-12-23); the 490 nA case has not been traced to its node, and
        an earlier run had found the hold node parked by its own pull-down
        drawing 227 nA there. Open, row parked_node.
      - detector_park (row parked_node, pending)
@@ -276,8 +276,9 @@ are listed below.
      - A restart that lifts the other electrode from VSS stays at 5.12 to
        5.35 V. A restart that lifts the electrode which rested highest peaks
        at 5.52 to 6.10 V, 0.006 to 0.18 ms above 5.5 V, because EN then waits
-       for passive conduction (CI run of 2026-12-23). A junction clamp, kick capacitors and a wider
-       replica were tried (design notes 2.16). Open.
+       for passive conduction (CI run of 2026-12-23). A junction clamp,
+       kick capacitors and a wider replica were tried (design notes 2.16).
+       Open.
      - restart at every corner (row restart_overstress, pending)
    * - V4
      - The test-mode run stopped after the discharge step.
@@ -413,7 +414,8 @@ blocks' extracted netlists: slow and cold with a 5.0 V store
 -40 C with the passives at their low corner and a 2.0 V store
 (slow_passives_low), and fast at 85 C with the passives high and a 5.0 V
 store (fast_passives_high). Each row of those benches is printed against its
-limit. The results of the one run are listed below.
+limit. The results of the first run are listed below, with the figures
+of the second run (see below) where it replaced them.
 
 .. list-table::
    :header-rows: 1
