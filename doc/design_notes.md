@@ -268,7 +268,7 @@ failed, its cause and the fix taken.
    95 ms, but the run at ss_cold and a 5.0 V store did not finish within
    its 30 minutes, and a fault that cannot run is no catch. A second try,
    the bias's 14-unit detector reference entered at L=1 instead of L=8, read
-   9.6 ms at tt and 2.0 V but also ran for over 10 CPU minutes at ss_cold and
+   9.6 ms at tt and 2.0 V but also ran for over 9 CPU minutes at ss_cold and
    5.0 V before it was stopped. The fault now sits in the detector itself,
    schematic and layout alike (its reference diode as 4 units instead of
    28), and is caught by the detector's own disable-delay row at 2.0 V:
