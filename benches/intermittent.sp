@@ -11,7 +11,7 @@
 .include $ROOT/spice/conveil.spice
 .include $ROOT/benches/fixtures.spice
 
-xdut pzt_p pzt_n vsto vctl 0 vddt tm_discharge tm_force tm_en tm_cmp conveil
+xdut pzt_p pzt_n vsto vctl 0 vddt tm_discharge tm_force tm_hold_off tm_en tm_cmp conveil
 
 * The stop falls at the end of a positive half-cycle, where the piezo current
 * is zero and PZT_P is left at the store voltage (the worst phase). The restart
@@ -39,6 +39,7 @@ vmctl     store vctl  0
 vvddt      vddt         0 0
 rdischarge tm_discharge 0 10k
 rforce     tm_force     0 10k
+rholdoff   tm_hold_off  0 10k
 cen        tm_en        0 1p
 ccmp       tm_cmp       0 1p
 

@@ -11,7 +11,7 @@
 .include $ROOT/spice/conveil.spice
 .include $ROOT/benches/fixtures.spice
 
-xdut pzt_p pzt_n store store 0 vddt tm_discharge tm_force tm_en tm_cmp conveil
+xdut pzt_p pzt_n store store 0 vddt tm_discharge tm_force tm_hold_off tm_en tm_cmp conveil
 
 * The stop falls at the end of a positive half-cycle, so PZT_P rests at the
 * store voltage with its peak node high. The restart comes 1.1 s later, after
@@ -45,6 +45,7 @@ sload     loaded 0 envelope 0 loadswitch
 vvddt      vddt         0 0
 rdischarge tm_discharge 0 10k
 rforce     tm_force     0 10k
+rholdoff   tm_hold_off  0 10k
 cen        tm_en        0 1p
 ccmp       tm_cmp       0 1p
 

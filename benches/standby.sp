@@ -11,7 +11,7 @@
 .include $ROOT/spice/conveil.spice
 .include $ROOT/benches/fixtures.spice
 
-xdut pzt_p pzt_n vsto vctl 0 vddt tm_discharge tm_force tm_en tm_cmp conveil
+xdut pzt_p pzt_n vsto vctl 0 vddt tm_discharge tm_force tm_hold_off tm_en tm_cmp conveil
 
 * Stop cases, chosen by stopcase: PZT_P left at the store voltage (end of a
 * positive half-cycle), at mid-supply 1.5 V and near 0 V. The two partial stops
@@ -44,6 +44,7 @@ vmctl     store vctl  0
 vvddt      vddt         0 0
 rdischarge tm_discharge 0 10k
 rforce     tm_force     0 10k
+rholdoff   tm_hold_off  0 10k
 cen        tm_en        0 1p
 ccmp       tm_cmp       0 1p
 

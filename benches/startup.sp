@@ -11,7 +11,7 @@
 .include $ROOT/spice/conveil.spice
 .include $ROOT/benches/fixtures.spice
 
-xdut pzt_p pzt_n vsto vsto 0 vddt tm_discharge tm_force tm_en tm_cmp conveil
+xdut pzt_p pzt_n vsto vsto 0 vddt tm_discharge tm_force tm_hold_off tm_en tm_cmp conveil
 
 * empty 1 uF store, 4.0 V open-circuit peak, no load
 venvelope envelope 0 1
@@ -25,6 +25,7 @@ cstore    vsto  0     1u
 vvddt      vddt         0 0
 rdischarge tm_discharge 0 10k
 rforce     tm_force     0 10k
+rholdoff   tm_hold_off  0 10k
 cen        tm_en        0 1p
 ccmp       tm_cmp       0 1p
 

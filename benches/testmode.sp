@@ -10,7 +10,7 @@
 
 .include $ROOT/spice/conveil.spice
 
-xdut pzt_p pzt_n store store 0 vddt tm_discharge tm_force tm_en tm_cmp conveil
+xdut pzt_p pzt_n store store 0 vddt tm_discharge tm_force tm_hold_off tm_en tm_cmp conveil
 
 * In production test no harvester is attached. The tester's pin drivers
 * emulate one at an open-circuit peak of twice the store, each electrode
@@ -61,7 +61,7 @@ aadc [reset tm_en tm_cmp] [reset_d en_d cmp_d] tester_adc
 
 * The input queue must hold the clock edges of one 10 us step. The default
 * of 128 lost edges and stretched the sequence by a quarter.
-asequencer [clock_d reset_d en_d cmp_d] [discharge_d force_d cmp_pin_d pass_d done_d] sequencer
+asequencer [clock_d reset_d en_d cmp_d] [discharge_d force_d hold_off_d cmp_pin_d pass_d done_d] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer"]
 + queue_size=4096 delay=200n
 
@@ -72,12 +72,14 @@ asequencer [clock_d reset_d en_d cmp_d] [discharge_d force_d cmp_pin_d pass_d do
 vpace pace 0 pulse(0 1 25.5m 200n 200n 0 400n)
 rpace pace 0 1meg
 
-adac [discharge_d force_d pass_d done_d] [discharge_logic force_logic pass done] tester_dac
+adac [discharge_d force_d hold_off_d pass_d done_d]
++ [discharge_logic force_logic hold_off_logic pass done] tester_dac
 .model tester_dac dac_bridge(out_low=0 out_high={vtest} t_rise=1n t_fall=1n)
 
 * Kit buffers on the tester supply give the shifters a real edge and source.
 xbufdis discharge_logic 0 0 vddt vddt tm_discharge sky130_fd_sc_hd__buf_2
 xbufforce force_logic   0 0 vddt vddt tm_force     sky130_fd_sc_hd__buf_2
+xbufhold hold_off_logic 0 0 vddt vddt tm_hold_off  sky130_fd_sc_hd__buf_2
 
 * ------------------------------------------------------------------------------
 * Burst, then about 300 us clocked
@@ -92,7 +94,7 @@ xbufforce force_logic   0 0 vddt vddt tm_force     sky130_fd_sc_hd__buf_2
 * not tried with the tester drive.
 .options xmu=0.45
 
-.save v(tm_discharge) v(tm_force) v(vddt) v(store) v(xdut.en) v(pass) v(done)
+.save v(tm_discharge) v(tm_force) v(tm_hold_off) v(vddt) v(store) v(xdut.en) v(pass) v(done)
 
 .control
 tran 1u 25.8m 0 10u

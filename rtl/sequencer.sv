@@ -15,6 +15,7 @@ module sequencer #(
     input  logic tm_cmp,
     output logic tm_discharge,
     output logic tm_force,
+    output logic hold_off,
     output logic cmp_pin,
     output logic pass,
     output logic done
@@ -100,16 +101,20 @@ module sequencer #(
     end
 
     // Outputs to the level shifters and test pin
-    // The peak nodes stay discharged after the result is latched, so EN rests
-    // low until the tester drops reset or VDDT.
+    // The hold node's share of EN is removed once force is released, so EN
+    // before the discharge step comes from the two peak nodes alone. The peak
+    // nodes stay discharged after the result is latched, so EN rests low
+    // until the tester drops reset or VDDT.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             tm_force     <= 1'b0;
             tm_discharge <= 1'b0;
+            hold_off     <= 1'b0;
             cmp_pin      <= 1'b0;
         end else begin
             tm_force     <= (state == IDLE) || (state == FORCE && count != FORCE_CLOCKS - 1);
             tm_discharge <= (state == RELEASE && count == WAIT_CLOCKS - 1) || state == DISCHARGE || state == FINISHED;
+            hold_off     <= (state == RELEASE) || state == DISCHARGE || state == FINISHED;
             cmp_pin      <= (state == FORCE) && cmp_sync[1];
         end
     end

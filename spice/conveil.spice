@@ -2,7 +2,7 @@
 * conveil.spice            Conveil hard block, leaf cells joined
 * ------------------------------------------------------------------------------
 
-.subckt conveil pzt_p pzt_n vsto vctl vss vddt tm_discharge tm_force tm_en tm_cmp
+.subckt conveil pzt_p pzt_n vsto vctl vss vddt tm_discharge tm_force tm_hold_off tm_en tm_cmp
 
 * rectifier path
 xnvc   pzt_p pzt_n vfwr vss                                  nvc
@@ -10,13 +10,13 @@ xdiode vfwr vsto vctl vss cmp en vbulk                       active_diode
 xcmp   vfwr vctl cmp vctl vss en ibias vbulk                 comparator
 
 * gating
-* The hold share of EN stays on until the sequencer drives HOLD_OFF.
-xdet   pzt_p pzt_n vfwr vsto vbulk vctl vss idis discharge force en vss detector
+xdet   pzt_p pzt_n vfwr vsto vbulk vctl vss idis discharge force en hold_off detector
 xbias  vctl vss en ibias idis                                bias
 
 * test access
 xupdis tm_discharge vddt vctl vss discharge                  level_up
 xupfrc tm_force vddt vctl vss force                          level_up
+xuphld tm_hold_off vddt vctl vss hold_off                    level_up
 xdnen  en vddt vss tm_en                                     level_down
 xdncmp cmp vddt vss tm_cmp                                   level_down
 
