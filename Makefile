@@ -54,6 +54,22 @@ $(BUILD)/rtl/sequencer: rtl/sequencer.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 
+# Testbench and reset test in Icarus, logs in build/rtl/sim
+.PHONY: sequencer_sim
+
+sequencer_sim:
+	python3 scripts/sequencer_sim.py --dir $(BUILD)/rtl/sim
+
+# ------------------------------------------------------------------------------
+# Sequencer through the OpenROAD flow
+# ------------------------------------------------------------------------------
+# The flow runs in a new temporary folder, whose name is printed.
+
+.PHONY: sequencer_flow
+
+sequencer_flow:
+	python3 scripts/sequencer_flow.py
+
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
@@ -78,6 +94,21 @@ convergence: all
 
 crossings: all
 	python3 scripts/crossings.py
+
+# Model records: the model bench's block decks at tt, then the model alone over
+# intermittent vibration, with and without gating
+.PHONY: records
+records: all
+	rm -rf $(BUILD)/records
+	signoff sim signoff/conveil.toml model --corner tt --samples 0 --out $(BUILD)/records/run
+	python3 -m model.records $(BUILD)/records/run/spec/model/tt/model_parameters.txt $(BUILD)/records
+
+# Datasheet curves and results table from the sign-off runs of a CI clone
+# (CLONE, by default this tree) and from the model records
+CLONE ?= .
+.PHONY: plots
+plots:
+	python3 scripts/plots.py --root $(CLONE) --records $(BUILD)/records --out doc
 
 clean:
 	rm -rf $(BUILD)

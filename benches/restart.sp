@@ -61,6 +61,9 @@ ccmp       tm_cmp       0 1p
 
 .control
 tran 2u $&tend 0 50u
+set wr_singlescale
+set wr_vecnames
+wrdata restart.dat v(pzt_p) v(pzt_n) v(store) v(xdut.en)
 let half    = vdd / 2
 let vpzt    = (v(pzt_p) + v(pzt_n) + abs(v(pzt_p) - v(pzt_n))) / 2
 let over    = vpzt gt 5.5

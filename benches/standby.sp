@@ -41,7 +41,7 @@ vmsto     vsto  store 0
 vmctl     store vctl  0
 
 * tester side unpowered, as in the field
-vvddt      vddt         0 0
+rvddt      vddt         0 10
 rdischarge tm_discharge 0 10k
 rforce     tm_force     0 10k
 rholdoff   tm_hold_off  0 10k

@@ -118,10 +118,12 @@ reading of the plan and the specification.
        node alone holds EN high before the discharge step.
      - medium
      - The detector has a HOLD_OFF input that removes the hold node's share
-       of the request, so the sequencer can require EN from the two peak
-       nodes alone after releasing force. HOLD_OFF rests low. The sequencer
-       does not drive it yet.
-     - sequencer_sim, not built yet (pending)
+       of the request. The hard block brings it out as TM_HOLD_OFF through
+       its own level shifter, which rests low with VDDT at 0 V. The
+       sequencer raises it on the clock edge that releases force, so EN
+       before the discharge step comes from the two peak nodes alone.
+     - sequencer_sim (cases "hold node alone" and "one open peak diode"
+       must fail), testmode
    * - S3
      - The standby bench stops at the store voltage, where the pass device has
        almost no voltage across it, so its leakage is not read.

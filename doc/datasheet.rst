@@ -1,0 +1,402 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst            Conveil rectifier hard block datasheet
+.. ----------------------------------------------------------------------------
+
+==================
+Conveil Datasheet
+==================
+
+1 Description
+=============
+
+Conveil is a self-gating active full-wave rectifier for the piezoelectric
+harvester input of a wireless condition-monitoring sensor chip. It is a hard
+block on SKY130 built from g5v0d10v5 devices. A cross-coupled negative
+voltage converter (NVC) folds the two electrodes onto the node VFWR, and an
+active diode passes charge from VFWR into the storage capacitor while VFWR is
+above the store voltage VSTO. The active diode's comparator, its gate drive
+and the bias run from the store.
+
+A vibration detector watches both electrodes. When vibration stops it
+switches the bias, the comparator and the gate drive off, so the store then
+carries only leakage. With the active path off the pass device still conducts
+as a diode, which starts the rectifier from an empty store. A self-test
+sequencer on the tester's 1.8 V supply reaches the detector through level
+shifters, and the production tester uses it to check the detector and the
+comparator.
+
+.. code-block:: text
+
+              +-------+   VFWR   +--------------------------------+  VSTO
+    PZT_P ---+|  nvc  |--------->| active_diode                   |-------> store, load
+    PZT_N -+-+|       |          | pass PMOS array, bulk selector |
+           | |+-------+          | gate drive, gate switch        |
+           | |                   +------+---------------^---------+
+           | |                   VFWR,  | VBULK         | cmp
+           | |                   VBULK  v               |
+           | |   +----------+   EN   +------------------+-+        +------+
+           +-+-->| detector |--+---->| comparator         |<-ibias-| bias |
+                 +-----^----+  |     | VFWR vs VSTO       |        +--^---+
+                       | idis  +-----+--------------------+-----------+ EN
+     discharge, force, hold_off|                         | EN, cmp
+                 +-------------+--+             +-------v----+
+                 | level_up (x3)  |             | level_down | (x2)
+                 +-------^--------+             +-----+------+
+                         |     sequencer (1.8 V)      |
+
+2 Pins
+======
+
+The pins of the hard block are listed below. VCTL is tied to VSTO at the
+storage capacitor as a Kelvin connection. Every control current flows in
+VCTL, and only the pass device's current flows in VSTO.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 12 58
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - PZT_P, PZT_N
+     - in
+     - electrode
+     - harvester electrodes
+   * - VSTO
+     - out
+     - store
+     - pass device output to the storage capacitor
+   * - VCTL
+     - supply
+     - store
+     - comparator, gate drive, detector, bias and level shifters; store sense
+   * - VSS
+     - ground
+     -
+     - substrate and return
+   * - VDDT
+     - supply
+     - tester
+     - 1.8 V from the tester, 0 V in the field
+   * - TM_DISCHARGE
+     - in
+     - tester
+     - pulls every peak node of the detector to VSS
+   * - TM_FORCE
+     - in
+     - tester
+     - forces EN high
+   * - TM_HOLD_OFF
+     - in
+     - tester
+     - removes the hold node's share of EN
+   * - TM_EN
+     - out
+     - tester
+     - EN, shifted to the tester supply
+   * - TM_CMP
+     - out
+     - tester
+     - comparator decision, shifted to the tester supply
+
+With VDDT at 0 V every level-up shifter holds its output inactive, so the
+three test inputs rest low and draw nothing from the store.
+
+3 Operating Conditions
+======================
+
+The block is specified over the conditions below. The piezo source is the one
+of the benches: a sinusoidal current with 0.2 uF in parallel, whose amplitude
+gives an open-circuit peak of twice the store voltage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - Minimum
+     - Typical
+     - Maximum
+   * - Store voltage VSTO
+     - 2.0 V
+     - 3.3 V
+     - 5.0 V
+   * - Temperature
+     - -40 C
+     - 27 C
+     - 85 C
+   * - Tester supply VDDT, in test
+     - 1.62 V
+     - 1.8 V
+     - 1.98 V
+   * - Vibration frequency
+     -
+     - 80 Hz
+     -
+   * - Piezo capacitance
+     -
+     - 0.2 uF
+     -
+   * - Storage capacitor
+     -
+     - 47 uF
+     -
+   * - Electrode voltage, gate rating of g5v0d10v5
+     -
+     -
+     - 5.5 V
+
+The corners are tt (3.3 V, 27 C), ss_cold (slow devices, 2.0 V, -40 C,
+resistors and capacitors high) and ff_hot (fast devices, 5.0 V, 85 C,
+resistors and capacitors low). Rows that name their own store voltages are run
+at those voltages at each corner.
+
+4 Operation
+===========
+
+4.1 Harvesting
+--------------
+
+While EN is high, the comparator turns the pass PMOS on when VFWR rises above
+VSTO and off when the current reverses. It holds the pass off until VFWR
+falls below VSTO again, because the charge left at an early turn-off lifts
+VFWR by tens of millivolts and would otherwise fire it again. The bulk
+selector ties the pass well, and the well of every comparator device on VFWR,
+to the higher of VFWR and VSTO.
+
+4.2 Gating
+----------
+
+Each electrode charges its own peak node through a diode onto 7 pF. While EN
+is high each node is discharged by a sink of about 35 pA from the bias, and a
+node that falls below its threshold is pulled to VSS by its own first stage.
+EN is asserted while both peak nodes are high, so a stop at a voltage peak,
+which holds one electrode at the store for minutes, still disables the block
+through the other node. The disable delay is set by the 7 pF, the node's
+swing and the sink.
+
+A third node, the hold node, is charged whenever VFWR exceeds VSTO by a
+threshold voltage, which is passive conduction. It holds EN high for about
+25 ms, so the first passive conduction after a restart enables the active
+path within the bias start-up time. An undervoltage lock-out keeps EN low
+until the store is above the comparator's own minimum supply.
+
+4.3 Disabled and start-up
+-------------------------
+
+While EN is low the gate switch holds the pass gate at VSTO, so the pass PMOS
+conducts as a diode once VFWR exceeds VSTO by its threshold. Without bias
+current every stage of the comparator and gate drive rests in the pass-off
+state, so the unbiased rectifier is passive and never conducts both ways. An
+empty store charges through this path until the lock-out releases.
+
+4.4 Test mode
+-------------
+
+The test mode is described in section 8.
+
+5 Results
+=========
+
+Every figure below comes from one CI run (``.ci/run`` on a clean clone),
+which builds the project and runs ``signoff run`` on each configuration.
+The column Source names what was simulated:
+
+- extracted core: the whole hard block, with the comparator, the active diode
+  and the detector simulated from their extracted layouts (capacitance only),
+  and the NVC, the bias and the level shifters from their schematics with
+  estimated wire loads. signoff reports these runs as "on the schematic",
+  because part of the block is schematic.
+- extracted cell: the drawn cell alone, from its extracted layout, in its own
+  configuration.
+- model and extracted core: the Python model, whose parameters come from
+  block simulations at the same corner, against a transistor harvest run at
+  that corner.
+- logic: the sequencer's RTL and its flow, which take no process corner of
+  this table.
+
+Where a row names store voltages, each cell lists them. Mismatch rows give
+the range over their ten fixed-seed samples at tt. Stretch and printed rows
+gate nothing. The figures that were shown converged in the step study, and
+those that were not, are listed in the design review record, section 4.
+
+.. include:: results.rst
+
+@@RESULTS_NOTE@@
+
+6 Curves
+========
+
+Each curve names the run that made it in its bottom line. The curves are
+made by ``make plots`` from the sign-off runs of a CI clone and from the
+model's records.
+
+6.1 Efficiency
+--------------
+
+The efficiency against the store voltage at each corner is shown below, from
+the transistor harvest runs (points) and the model (lines).
+
+.. image:: img/efficiency.png
+
+6.2 Standby current
+-------------------
+
+The store current once vibration has stopped and the detector has settled is
+shown below against temperature, for each stop case of the standby bench and
+for the weak vibration that never reaches the store.
+
+.. image:: img/standby.png
+
+6.3 Disable delay
+-----------------
+
+The disable delay at each corner at 2.0 and 5.0 V, with its ten mismatch
+samples at tt, is shown below.
+
+.. image:: img/disable_delay.png
+
+6.4 Restart
+-----------
+
+A restart after a full disable at a 5.0 V store, at the worst corner and
+phase, is shown below.
+
+.. image:: img/restart.png
+
+6.5 Intermittent vibration
+--------------------------
+
+@@RECORDS@@
+
+.. image:: img/records.png
+
+7 Model
+=======
+
+@@MODEL@@
+
+8 Test Mode
+===========
+
+The self-test sequencer (``rtl/sequencer.sv``) runs from the tester's clock
+at 10 MHz on VDDT. TM_EN and TM_CMP reach it through two-flop synchronizers,
+and each of its outputs drives a level-up shifter through a kit buffer. Its
+ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - in
+     - tester clock, 10 MHz
+   * - reset_n
+     - in
+     - asynchronous reset, released on the clock
+   * - tm_en, tm_cmp
+     - in
+     - EN and the comparator decision from the level-down shifters
+   * - tm_discharge, tm_force, hold_off
+     - out
+     - to TM_DISCHARGE, TM_FORCE and TM_HOLD_OFF
+   * - cmp_pin
+     - out
+     - comparator decision on the test pin while EN is forced, low otherwise
+   * - pass, done
+     - out
+     - result, valid once done is high
+
+The sequence after reset is listed below. The pass flag is set only if TM_EN
+was high on the clock edge of the discharge step and is seen low on one of
+the 1000 edges after it. A detector that is already low at the discharge
+step, or whose EN never falls, fails. Because HOLD_OFF is high from the
+release of force, EN before the discharge step must come from the two peak
+nodes, so a chip with an open peak diode fails too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 14 54
+
+   * - Step
+     - Clocks
+     - Time
+     - Outputs
+   * - reset release
+     - 2
+     - 0.2 us
+     - all low
+   * - force
+     - 500
+     - 50 us
+     - TM_FORCE high, cmp_pin follows TM_CMP two clocks late
+   * - release and wait
+     - 100
+     - 10 us
+     - TM_FORCE low, TM_HOLD_OFF high
+   * - discharge
+     - at most 1002
+     - at most 100.2 us
+     - TM_DISCHARGE high, EN sampled until it falls
+   * - finished
+     -
+     -
+     - done high, pass valid, TM_DISCHARGE and TM_HOLD_OFF stay high
+
+The peak nodes stay discharged after the result, so EN stays low until the
+tester drops reset or VDDT. The tester drives the electrodes before the
+sequence, as a harvester would, through 5 kohm and 100 pF per pin (the
+testmode bench). The EN fall after the discharge step is given in section 5.
+
+The sequencer's own figures come from three command benches. sequencer_sim
+runs an Icarus testbench around a behavioural model of the analog side,
+with 18 cases that must pass or must fail, and a reset test that counts
+unknown outputs on every clock with unknown and toggling inputs.
+sequencer_flow takes the RTL through the kit's OpenROAD flow on sky130hd
+(slow corner ss_n40C_1v60, fast corner ff_100C_1v95, 5% derate) and
+simulates the routed netlist with the same testbench. The flow's own LVS
+step cannot read the kit's cell netlists on this installation, so the
+routed netlist is checked by that gate-level simulation instead.
+
+9 Restart Exposure at a 5.0 V Store
+===================================
+
+@@RESTART@@
+
+10 Layout
+=========
+
+The comparator, the active diode and the detector are drawn from the kit's
+device generators, one Magic script each. The NVC, the bias and the level
+shifters are not drawn. The drawn blocks are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Block
+     - Area
+     - Arrangement
+   * - comparator
+     - 11,157 um2
+     - common-centroid input pair with dummies, enable switches beside it
+   * - active_diode
+     - 892 um2
+     - pass PMOS as 15 fingers of 10/0.5 um, bulk selector and gate switch
+       in the same well
+   * - detector
+     - 95,727 um2
+     - two matched 7 pF peak nodes, shielded from the gate drive
+
+.. image:: img/comparator_layout.png
+.. image:: img/active_diode_layout.png
+.. image:: img/detector_layout.png
+
+11 Open Items
+=============
+
+@@PENDING@@

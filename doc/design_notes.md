@@ -176,6 +176,26 @@ failed, its cause and the fix taken.
    step short made ngspice retrace a step the sequencer had already passed. A
    200 ns output delay and a pacing source that keeps every clocked step below
    it removed the errors.
+8. **First sequencer failed its own testbench.** The self-checking bench
+   missed 16 of 17 cases on the first RTL, and its reset test saw 760
+   unknown outputs. HOLD_OFF rose a clock after force was released, the test
+   pin stayed live for a clock after it, the 1000-clock window ignored the
+   two synchronizer clocks, EN-before was sampled two clocks early, and an
+   unknown TM_EN passed through as X. Each was fixed in the RTL, a reset
+   synchronizer was added, and the bench then passed every case.
+9. **Icarus 13 limits in the testbench.** `$isunknown` on a concatenation
+   of known bits returned 1, so the outputs are gathered into one vector
+   first. `ref` task arguments are not supported, so the input drivers are
+   plain initial loops.
+10. **Gate-level bench read outputs a clock late.** With one unit delay of
+    1 ns per cell, the routed netlist's clock buffers, flop and output
+    buffer took 3 ns, past the bench's 1 ns read point, and 17 of 18 cases
+    failed. The gate-level run uses 0.1 ns per cell. The real part's
+    clock-to-output is about 1.5 to 1.9 ns at the slow corner, so the 1 ns
+    read point suits the RTL only.
+11. **Hold repair added 50 delay cells** when the 0.5 ns clock uncertainty
+    applied to hold as well as setup. It now applies to setup only, and the
+    routed sequencer has 179 cells.
 
 ## 4 Whole block
 
@@ -243,6 +263,17 @@ failed, its cause and the fix taken.
    makes the run about three times slower. The EN fall reads 7.2 to 18.1 us
    against 6.6 to 15.6 us with trtol 7, so the figure moves with the step
    control (see the step study).
+8. **Standby stops aborted after the third level shifter.** With the
+   TM_HOLD_OFF shifter added, every stop case of the standby bench at tt
+   stopped with a time step too small at the instant EN falls (0.510 s),
+   on the VCTL ammeter or the 0 V VDDT source. A 40 us maximum step ran tt
+   but then failed at ss_cold. The electrodes and the first-stage node of
+   the EN level-down shifter, which floats while VDDT is 0 V, jump there.
+   VDDT is now tied to VSS through 10 ohm in the standby bench, as a board
+   trace would tie it, in place of an ideal 0 V source, and all three
+   corners run at the 50 us step: the stops read 0.056, 0.016 and 1.92 nA at tt, ss_cold and
+   ff_hot (`signoff sim` runs of this revision), against 0.052, 0.017 and
+   1.65 nA before the shifter was added.
 
 ## 5 Layout
 
@@ -274,3 +305,31 @@ failed, its cause and the fix taken.
    28), and is caught by the detector's own disable-delay row at 2.0 V:
    19.7, 12.0 and 24.2 ms at tt, ss_cold and ff_hot in `signoff sim` runs of
    the faulted copy, each under a minute.
+
+## 6 Model
+
+1. **Threshold read after the node had started to fall.** Reading the peak
+   node where the detector's first stage crosses mid-supply gave 0.52 V at
+   tt, because the stage's own pull-down was already discharging the node.
+   The node is now read at the last sample before the stage moves
+   (0.611 V). Only the first node's stage ever flips, because the other
+   stage loses its bias with EN, so the threshold comes from the first flip.
+2. **Noise at the wrong operating point.** `.noise` at a fresh operating
+   point put the comparator's first stage on a rail and read 942 uV. An
+   `alter` after a sweep to the balance point jumped back to the other
+   state. A `.nodeset` on the first stage holds it at balance, and the
+   output noise is referred to the input by the sweep's slope.
+3. **Model bench too slow.** The first cut took 224 CPU seconds at tt,
+   38 s in the comparator deck, 84 s in six mismatch runs and 28 s in the
+   control-current deck. A 1 us maximum step in the mismatch runs, a 4 us
+   step on the slow ramp and two cycles at 10 us in the control deck brought
+   it to about 100 s.
+4. **Passive path halved at the clamp.** With EN low, the model's diode path
+   toggled on and off exactly at the clamp voltage and passed half its
+   current. It now has a tolerance and a diode-off check.
+5. **Weak record reached the store.** A weak source started from rest swings
+   from 0 to twice its open-circuit peak and charged the store. The record's
+   weak stretch now starts the source at its negative peak.
+6. **`par()` inside `meas`** in a control block gave "no such vector", so
+   the block decks build their signals with `let` first.
+
