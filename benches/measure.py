@@ -158,18 +158,22 @@ def output_energy(wave, start, stop, capacitance=STORE_CAPACITANCE, load=STORE_L
 
 
 def charge_gain(wave, voc, start, stop, capacitance=STORE_CAPACITANCE, load=STORE_LOAD):
-    """Charge the store takes in over the charge the source moves through the
-    electrodes, less one, over whole half-cycles of the source from start."""
+    """Charge the store takes in over the charge the electrodes deliver, less one.
+
+    The rectifier current is the source's own current less the current of Cp.
+    Each step's charge counts with the sign of the electrode voltage, since the
+    bridge passes it to the store from whichever electrode is high. A pass that
+    turns on again after the source's zero crossing and empties Cp into the
+    store is therefore counted as delivered, not as charge that the integrator
+    made; ringing of one sign about a steady electrode still cancels."""
     time = wave["time"]
-    across = column(wave, "v(pzt_p)") - column(wave, "v(pzt_n)")
-    current = source_current(time, voc, column(wave, "v(envelope)"))
-    halves = round((stop - start) / (0.5 * PERIOD))
-    moved = 0.0
-    for half in range(halves):
-        first = start + half * 0.5 * PERIOD
-        last = first + 0.5 * PERIOD
-        edges = np.interp([first, last], time, across)
-        moved += abs(integral(time, current, first, last) - PIEZO_CAPACITANCE * (edges[1] - edges[0]))
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    across = np.interp(grid, time, column(wave, "v(pzt_p)") - column(wave, "v(pzt_n)"))
+    current = np.interp(grid, time, source_current(time, voc, column(wave, "v(envelope)")))
+    steps = 0.5 * (current[1:] + current[:-1]) * np.diff(grid) - PIEZO_CAPACITANCE * np.diff(across)
+    moved = np.sum(np.sign(across[1:] + across[:-1]) * steps)
+    if moved <= 0:
+        raise MeasureError(f"the electrodes deliver no charge ({moved:g} C) between {start:g} and {stop:g} s")
     store = column(wave, "v(vsto)")
     edges = np.interp([start, stop], time, store)
     taken = (integral(time, store / load, start, stop) + capacitance * (edges[1] - edges[0])

@@ -67,9 +67,11 @@ asequencer [clock_d reset_d en_d cmp_d] [discharge_d force_d hold_off_d cmp_pin_
 
 * Icarus cannot step back in time. The pacing source adds a breakpoint every
 * 200 ns of the clocked part to keep analog steps near the 200 ns output delay,
-* so that a sequencer output rarely cuts a step short. It is a triangle,
-* because 1 ns edges cut the steps to picoseconds and stalled the run.
-vpace pace 0 pulse(0 1 25.5m 200n 200n 0 400n)
+* so that a sequencer output rarely cuts a step short. It is a trapezoid of
+* four 200 ns segments, because 1 ns edges cut the steps to picoseconds and
+* stalled the run, and ngspice sets the breakpoints of a pulse with no flat
+* top for its first period only.
+vpace pace 0 pulse(0 1 25.5m 200n 200n 200n 800n)
 rpace pace 0 1meg
 
 adac [discharge_d force_d hold_off_d pass_d done_d]

@@ -223,8 +223,6 @@ those that were not, are listed in the design review record, section 4.
 
 .. include:: results.rst
 
-@@RESULTS_NOTE@@
-
 6 Curves
 ========
 
@@ -268,14 +266,50 @@ phase, is shown below.
 6.5 Intermittent vibration
 --------------------------
 
-@@RECORDS@@
+The model's records of the store over 12 s at a 3.3 V store are shown
+below, with and without gating: 2 s of vibration with the 15.6 kohm load,
+2 s of weak vibration at half the store's open-circuit peak, which never
+reaches the store, 6 s stopped and 2 s of vibration again. The load is off
+while the source is weak or stopped. The parameters are those that the model
+bench extracts at tt. The weak stretch keeps EN high in both cases, so it
+costs the control current (0.46 uC over 2 s). Once the source stops, the
+gated block disables after the disable delay and loses 0.023 uC in the
+remaining 6 s, against 1.37 uC without gating. The charge harvested over the
+two vibration stretches is 840 uC with gating and 841 uC without, because
+the gated block starts each restart passive until EN rises (``make records``
+on 2026-12-23, model parameters from the model bench at tt).
 
 .. image:: img/records.png
 
 7 Model
 =======
 
-@@MODEL@@
+The Python model (``model/``) integrates the piezo source with Cp, the NVC
+and pass resistances, the comparator's turn-on point, turn-off point, delay
+and untrimmed offset, reverse conduction after a late turn-off, the control
+current drawn while EN is high, and the detector's peak nodes, threshold,
+sink and standby draw. Each equation cites the section of the architecture
+or of the source papers that it comes from.
+
+Every parameter is extracted at the run's own corner by the model bench,
+from small decks of the blocks as they are simulated in the sign-off runs
+(the drawn blocks from their extracted layouts): the pass resistance and the
+NVC switches with the piezo's mean current forced through them, the
+comparator on the conduction ramp, the control current of the enabled block
+and the detector's sink and threshold. The untrimmed offset is 3 sigma of
+six fixed-seed mismatch samples of the comparator's turn-off point, taken at
+the run's corner, so at tt it is the tt spread. Comparator noise is an
+estimate from ``.noise`` at the balance point of the first stage, referred
+to the input by the DC gain; ngspice has no periodic noise analysis, and its
+devices are silent in transient, so noise is not in the efficiency.
+
+The same run simulates the transistor harvest at the corner's store voltage
+and compares the two efficiencies. The model leaves out the NVC crossing
+losses, the charge of the VFWR capacitance, the insulation loss of the piezo
+element, the hold node and the lock-out. The figures of the model bench in
+the CI run are listed below.
+
+.. include:: model_results.rst
 
 8 Test Mode
 ===========
@@ -365,7 +399,22 @@ routed netlist is checked by that gate-level simulation instead.
 9 Restart Exposure at a 5.0 V Store
 ===================================
 
-@@RESTART@@
+When vibration restarts after a full disable at a 5.0 V store, the first
+half-cycle conducts through the pass PMOS as a diode until EN and the
+comparator are up, so the electrodes rise above the store by the passive
+drop. The restart bench runs four restart phases at each corner after a stop
+that leaves PZT_P at the store. The worst peak and the time above the 5.5 V
+gate rating in one restart are given in section 5 (rows restart_overstress
+and restart_overstress_time). The peak exceeds 5.5 V when the electrode that
+rested highest rises again, and the time above the rating is a fraction of a
+millisecond per restart. The other phases stay below 5.5 V at tt and ff_hot.
+
+This row is not met. A junction clamp from VFWR to the store, capacitive
+kicks of the hold node and a wider replica device were tried without
+bringing the peak below 5.5 V (design notes, section 2). With one restart a
+minute, the time above the rating adds up to about @@EXPOSURE@@ a year. The
+power team must judge this exposure of the g5v0d10v5 gates against its
+reliability rules before the block is used with a store near 5.0 V.
 
 10 Layout
 =========
@@ -399,4 +448,20 @@ shifters are not drawn. The drawn blocks are listed below.
 11 Open Items
 =============
 
-@@PENDING@@
+The items below are open, and ``signoff/pending`` lists them. Each row
+stays printed in every CI run with its best figure.
+
+- Standby current (row standby_current): a weak vibration at half the
+  store's open-circuit peak never reaches the store but keeps both peak
+  nodes above their fixed threshold of about 1.2 V of electrode, so EN stays
+  high and the store supplies the control current. The three stop cases meet
+  the row. A threshold set against the store while EN is low, where no bias
+  runs, has not been tried.
+- Parked detector node (row parked_node): a peak node held just below its
+  threshold draws tens to hundreds of nanoamps through its first stage. The
+  keepers and clamps tried are in the design notes, section 2.
+- Restart overstress at a 5.0 V store (row restart_overstress), section 9.
+- The step study does not show the harvest, intermittent, test-mode and
+  5.0 V detector-delay figures converged (design review record, section 4).
+- The pass device turns on 2.5 times a cycle, not 2, at the fast and hot
+  crossing with high passives and a 5.0 V store (range-crossing study).

@@ -80,7 +80,9 @@ reading of the plan and the specification.
      - medium
      - Flag only when EN was high on the clock before the discharge step and
        falls within 1000 clocks. Two-flop synchronizers on TM_EN and TM_CMP.
-     - sequencer_sim, not built yet (pending)
+     - sequencer_sim (cases en_low_at_discharge, en_falls_before_discharge,
+       en_never_falls, tm_en_stuck_high and tm_en_stuck_low must fail),
+       testmode
    * - R9
      - ngspice's default gmin of 1 pS per junction reads a 29 pA sink 30% fast.
      - low
@@ -529,8 +531,8 @@ outside the benches; no bench includes it.
 ================
 
 Each planted fault is a patch in ``tests/faults/`` that signoff applies to a
-copy of the project, rebuilds there, and must see fail the named item. Both
-are listed below.
+copy of the project, rebuilds there, and must see fail the named item. All
+four are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -552,6 +554,17 @@ are listed below.
        inverted enable instead of EN, in the layout script only
      - LVS
      - comparator
+   * - pass_unit_count
+     - the pass PMOS array entered and drawn as 7 units instead of 15, in the
+       schematic and the layout script alike, so the array is half as wide
+     - the model bench's pass resistance row (model_pass_resistance, at most
+       120 ohm): @@PASSFAULT@@
+     - conveil
+   * - pass_without_en_before
+     - the sequencer's pass flag no longer asks that EN was high on the clock
+       before the discharge step
+     - the sequencer bench (@@SEQFAULT@@)
+     - conveil
 
 The first circuit fault, aimed at the whole-block disable-delay row, timed
 out at ss_cold with a 5.0 V store and was replaced (design notes, section 5,

@@ -112,6 +112,45 @@ def test_harvest_store_gaining_charge_voids_the_run():
         measure.harvest(balanced_wave(0.01), 10, 4, SUPPLY, VOC)
 
 
+def lagging_wave(gain, lag=0.3):
+    # The electrodes lag the source by lag radians, as when the pass turns on
+    # again after the source's zero crossing and empties Cp into the store.
+    # The store takes in (1 + gain) times the rectifier current, signed by the
+    # electrode that is high: over one half-cycle of the electrodes that is
+    # 2 IPEAK cos(lag) / OMEGA, against 2 IPEAK / OMEGA - 2 Cp A sin(lag) over
+    # one half-cycle of the source.
+    wave = rectifier_wave()
+    time = wave["time"]
+    across = AMPLITUDE * np.sin(OMEGA * time - lag)
+    wave["v(pzt_p)"] = np.maximum(across, 0)
+    wave["v(pzt_n)"] = np.maximum(-across, 0)
+    rectified = np.sign(across) * (IPEAK * np.sin(OMEGA * time)
+                                   - measure.PIEZO_CAPACITANCE * AMPLITUDE * OMEGA * np.cos(OMEGA * time - lag))
+    wave["i(vmctl)"] = (1 + gain) * rectified - SUPPLY / measure.STORE_LOAD
+    return wave
+
+
+def test_charge_gain_counts_charge_delivered_after_the_source_crossing():
+    wave = lagging_wave(0.0)
+    lag = 0.3
+    assert measure.charge_gain(wave, VOC, 0.05, 0.1) == pytest.approx(0.0, abs=5e-4)
+    # a run that does make 1% of charge is still void
+    with pytest.raises(measure.MeasureError, match="more charge"):
+        measure.rectifier(lagging_wave(0.01), 0.05, 0.1, VOC, SUPPLY)
+    # the electrode half-cycle's charge, not the source half-cycle's
+    per_half = 2 * IPEAK * math.cos(lag) / OMEGA
+    assert per_half / (2 * IPEAK / OMEGA - 2 * measure.PIEZO_CAPACITANCE * AMPLITUDE * math.sin(lag)) > 1.1
+
+
+def test_charge_gain_without_delivered_charge_fails():
+    wave = rectifier_wave()
+    wave["v(envelope)"] = np.zeros_like(wave["time"])
+    wave["v(pzt_p)"] = np.zeros_like(wave["time"])
+    wave["v(pzt_n)"] = np.zeros_like(wave["time"])
+    with pytest.raises(measure.MeasureError, match="deliver no charge"):
+        measure.charge_gain(wave, VOC, 0.05, 0.1)
+
+
 def test_harvest_swapped_electrodes_are_not_accepted():
     wave = rectifier_wave()
     wave["v(pzt_p)"], wave["v(pzt_n)"] = wave["v(pzt_n)"], wave["v(pzt_p)"]

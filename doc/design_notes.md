@@ -274,6 +274,38 @@ failed, its cause and the fix taken.
    corners run at the 50 us step: the stops read 0.056, 0.016 and 1.92 nA at tt, ss_cold and
    ff_hot (`signoff sim` runs of this revision), against 0.052, 0.017 and
    1.65 nA before the shifter was added.
+9. **Harvest at ss_cold and 5.0 V voided by its own charge guard.** With the
+   third level shifter in place, the harvest run at ss_cold and a 5.0 V store
+   was void: the store took in 0.275% more charge than the guard counted
+   through the electrodes. Its half-cycles read -0.02 to -0.05% but one read
+   +2.41%. In that half-cycle the comparator had turned off before the
+   source's zero crossing with PZT_N 131 mV above the store, and it turned on
+   again 59 us after the crossing, so Cp emptied 23 nC into the store while
+   the source already drove the other way. The guard summed the rectifier
+   current over each half-cycle of the source and took the magnitude, which
+   counted that charge with the wrong sign, twice over: the store had not
+   gained charge that the electrodes did not deliver. Gear integration, trtol
+   3 and a 5 us maximum step were tried first; all three stopped with a time
+   step too small. The guard now signs each step's rectifier current by the
+   electrode that is high, which is where the bridge sends it, and keeps its
+   0.2% limit. Every half-cycle of that run then reads -0.13 to -0.17%, the
+   run -0.148%, and the efficiency 98.72% (`signoff sim` of this revision).
+   The tests give a lagging electrode its known answer and void a run that
+   makes 1% of charge.
+10. **Time reversal in the Icarus link at a 5.0 V store.** With the
+   completed sequencer (reset synchronizer and TM_HOLD_OFF), the test-mode
+   runs at a 5.0 V store at tt and ff_hot printed their figure, but ngspice
+   reported a time reversal from 25.5606 to 25.5559 ms in the Icarus shim
+   just before the discharge step, which voids the run. A 100 ns output
+   delay and a 100 ns pacing period did not clear it. The saved steps showed
+   analog steps of 1.6 to 2.7 us in the clocked part: the pacing pulse, with
+   no flat top, set its breakpoints for its first period only, so it had
+   never paced the run. A plain ngspice deck of the same pulse confirmed it,
+   with steps growing to 10 us after the first period. The pacing source is
+   now a trapezoid of four 200 ns segments, which ngspice follows in every
+   period; the steps stay under about 100 ns and the time reversal is gone at
+   every corner and both store voltages (`signoff sim` runs of this
+   revision). The runs at a 2.0 V store take about 40 s instead of 26 s.
 
 ## 5 Layout
 
