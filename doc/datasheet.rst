@@ -405,14 +405,17 @@ comparator are up, so the electrodes rise above the store by the passive
 drop. The restart bench runs four restart phases at each corner after a stop
 that leaves PZT_P at the store. The worst peak and the time above the 5.5 V
 gate rating in one restart are given in section 5 (rows restart_overstress
-and restart_overstress_time). The peak exceeds 5.5 V when the electrode that
-rested highest rises again, and the time above the rating is a fraction of a
-millisecond per restart. The other phases stay below 5.5 V at tt and ff_hot.
+and restart_overstress_time). In the CI run the peak exceeds 5.5 V at restart
+phases 0 and 90 at every corner (5.54 to 6.12 V) and at phase 270 at
+ss_cold (6.05 V); the other runs peak at 5.10 to 5.35 V. The time above the
+rating is at most 0.079 ms a restart at tt, 0.169 ms at ss_cold and
+0.017 ms at ff_hot.
 
 This row is not met. A junction clamp from VFWR to the store, capacitive
 kicks of the hold node and a wider replica device were tried without
 bringing the peak below 5.5 V (design notes, section 2). With one restart a
-minute, the time above the rating adds up to about @@EXPOSURE@@ a year. The
+minute (525,600 restarts a year), the time above the rating adds up to
+about 42 s a year at tt and 89 s a year at the worst corner and phase. The
 power team must judge this exposure of the g5v0d10v5 gates against its
 reliability rules before the block is used with a store near 5.0 V.
 
@@ -461,7 +464,8 @@ stays printed in every CI run with its best figure.
   threshold draws tens to hundreds of nanoamps through its first stage. The
   keepers and clamps tried are in the design notes, section 2.
 - Restart overstress at a 5.0 V store (row restart_overstress), section 9.
-- The step study does not show the harvest, intermittent, test-mode and
-  5.0 V detector-delay figures converged (design review record, section 4).
+- The step study does not show the harvest, intermittent, 5.0 V test-mode
+  and 5.0 V detector-delay figures converged (design review record,
+  section 4).
 - The pass device turns on 2.5 times a cycle, not 2, at the fast and hot
   crossing with high passives and a 5.0 V store (range-crossing study).

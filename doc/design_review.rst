@@ -139,11 +139,16 @@ reading of the plan and the specification.
 
 Finding R3 asks for the CPU time of every bench. The table below comes from
 the CI run of 2026-12-23 on a clean clone (``.ci/run`` with an empty HOME,
-commit "Circuit fault moved into the detector's reference mirror", 8 cores).
-Each run is one ngspice thread, so the time of a run is the span from its
+commit "Charge guard signs each step by the high electrode", 8 cores).
+Each ngspice run is one thread, so the time of a run is the span from its
 deck being written to its last output file, summed over the runs of the
 bench; with up to 8 runs at once on 8 cores that span is close to its CPU
-time. The budget column is the plan's, per run.
+time. The model bench runs its block decks side by side, so its CPU time is
+larger than its span. The command benches are timed the same way, from
+their folders. For the first 9 minutes of this CI run one ngspice run of
+the step study (test mode at tt, 5.0 V, finer settings) shared the 8 cores,
+so the spans of the runs started then may read a little long. The budget
+column is the plan's, per run.
 
 .. list-table::
    :header-rows: 1
@@ -156,84 +161,101 @@ time. The budget column is the plan's, per run.
      - Budget per run
    * - detector_delay (conveil)
      - 26
-     - 1,002 s
-     - 66 s
+     - 1,216 s
+     - 77 s
      - 60 s
    * - testmode (conveil)
      - 6
-     - 735 s
-     - 493 s
+     - 1,068 s
+     - 591 s
      - 60 s
    * - standby (conveil)
      - 3
-     - 549 s (four cases a run)
-     - 185 s
+     - 721 s (four cases a run)
+     - 242 s
      - 3 min
    * - restart (conveil)
      - 12
-     - 486 s
-     - 43 s
+     - 671 s
+     - 61 s
      - not budgeted
    * - harvest (conveil)
      - 20
-     - 451 s
-     - 27 s
+     - 581 s
+     - 40 s
      - 90 s
    * - intermittent (conveil)
      - 3
-     - 225 s
-     - 79 s
+     - 361 s
+     - 130 s
      - 5 min
+   * - model (conveil)
+     - 3
+     - 267 s (decks side by side)
+     - 98 s
+     - 4 min
    * - comparator (conveil)
      - 3
-     - 97 s
-     - 33 s
+     - 122 s
+     - 42 s
+     - not budgeted
+   * - sequencer_flow (conveil)
+     - 1
+     - 99 s
+     - 99 s
      - not budgeted
    * - detector_cell (detector)
      - 3
-     - 87 s
-     - 29 s
+     - 94 s
+     - 32 s
      - not budgeted
    * - startup (conveil)
      - 3
-     - 35 s
-     - 12 s
+     - 43 s
+     - 15 s
      - 60 s
    * - detector_park (conveil)
      - 3
-     - 26 s
-     - 10 s
+     - 31 s
+     - 11 s
      - not budgeted
    * - bias_startup (conveil)
      - 6
-     - 23 s
-     - 4 s
+     - 31 s
+     - 6 s
      - 10 s
    * - comparator_cell (comparator)
      - 6
-     - 8 s
-     - 1 s
+     - 9 s
+     - 2 s
      - not budgeted
    * - active_diode_cell (active_diode)
      - 3
      - 1 s
      - 0 s
      - not budgeted
+   * - sequencer_sim (conveil)
+     - 1
+     - under 1 s
+     - under 1 s
+     - not budgeted
 
-The benches take 3,722 s, 62 minutes, in all. The planted faults add the
-detector's three faulted disable-delay runs (28 s of wall time) and the
-comparator's LVS (2 s). The whole ``.ci/run``, with its package installs,
-netlists, layouts, DRC, LVS, extraction and tests, took 13 min 56 s of wall
-time and 64 CPU minutes (3,818 s user, 25 s system, by ``/usr/bin/time``),
-within the 30 min aim and the 150 CPU minute budget. The longest run, the
-test-mode bench at one corner (493 s), sets the wall time of the main
-configuration's spec check (750 s).
+The benches take 5,316 s, 89 minutes of span, in all. The planted faults
+took 67 s of wall time in the main configuration (the model bench at three
+corners on the faulted copy, and the sequencer bench) and 29 s in the
+detector's. The whole ``.ci/run``, with its package installs, netlists,
+layouts, DRC, LVS, extraction and tests, took 17 min 55 s of wall time and
+89 CPU minutes (5,308 s user, 51 s system, by ``/usr/bin/time``), within the
+30 min aim and the 150 CPU minute budget. The longest run, the test-mode
+bench at ss_cold and a 5.0 V store (591 s), sets the wall time of the main
+configuration's spec check (906 s).
 
 Test mode and detector_delay exceed their planned budget per run. The
 test-mode runs lost XSPICE's raised trtol (design notes, section 4, item 7),
-which made them about three times slower, and the detector_delay runs now
-simulate the extracted detector with about 3 pF of wiring and device
-capacitance. Both stay inside the whole budget.
+which made them about three times slower, and their pacing source now
+breaks the clocked part into steps of about 100 ns (item 10). The
+detector_delay runs simulate the extracted detector with about 3 pF of
+wiring and device capacitance. Both stay inside the whole budget.
 
 3 Review of the First Cut
 =========================
@@ -329,7 +351,11 @@ is under 0.2 pp of efficiency, 0.02 pp of reverse charge, 10% of standby and
 the whole-block benches, which stop near 0.9 ms at 2.5e-4. The table below
 comes from one run of the study during this revision, with the drawn
 comparator and active diode and partly before the detector was drawn. It
-was not repeated on the final netlists.
+was not repeated on the final netlists, except for the test-mode bench: once
+its pacing source paced every period (design notes, section 4, item 10),
+``python3 scripts/convergence.py testmode`` was run again on the drawn core
+and the completed sequencer (188 CPU seconds for the base runs, 1,046 for
+the finer ones), and its row below comes from that run.
 
 .. list-table::
    :header-rows: 1
@@ -367,10 +393,10 @@ was not repeated on the final netlists.
      - yes
    * - testmode.t_en_fall_us
      - 2.0 V, 5.0 V
-     - 10 us, xmu=0.45
-     - 4.12, 2.50 us
-     - 3.91, 2.93 us
-     - no (-5%, +17%)
+     - 10 us, xmu=0.45, 200 ns pacing
+     - 14.46, 9.07 us
+     - 14.47, 8.69 us
+     - yes at 2.0 V (+0.07%), no at 5.0 V (-4.2%)
    * - detector_delay.t_disable_ms
      - 2.0 V
      - 50 us
@@ -400,8 +426,11 @@ The harvest efficiency was also read under twelve other settings at tt
 2.0 V. It ranged from 93.1 to 99.7% and followed the charge that the
 integrator made or lost across the floating piezo: efficiency stayed within
 a few tenths of 97.1% plus twice the store's charge gain in percent. At the
-bench's own settings the charge gain is -0.03% at every corner, and the
-charge guard voids any run that gains more than 0.2%. Settings tried
+bench's own settings the charge gain is -0.15 to -0.21% at every corner and
+store voltage (CI run of 2026-12-23), and the charge guard voids any run
+that gains more than 0.2%. The guard signs each step's rectifier current by
+the electrode that is high (design notes, section 4, item 9); an earlier
+count over half-cycles of the source read -0.03% on the first cut. Settings tried
 without a converged result: ``xmu`` of 0.3 and 0.2, the plain trapezoidal
 method, ``trtol=1`` (97.04% at 10 us, over 7 minutes at 5 us) and 10 pF from
 each electrode to VSS. The efficiency, restart efficiency, test-mode delay
@@ -558,12 +587,14 @@ four are listed below.
      - the pass PMOS array entered and drawn as 7 units instead of 15, in the
        schematic and the layout script alike, so the array is half as wide
      - the model bench's pass resistance row (model_pass_resistance, at most
-       120 ohm): @@PASSFAULT@@
+       120 ohm): 149 ohm at ss_cold, where the corner's store is 2.0 V;
+       79.6 ohm at ff_hot and 94.0 ohm at tt stay inside it
      - conveil
    * - pass_without_en_before
      - the sequencer's pass flag no longer asks that EN was high on the clock
        before the discharge step
-     - the sequencer bench (@@SEQFAULT@@)
+     - the sequencer bench's failures row: six of its
+       must-fail cases pass
      - conveil
 
 The first circuit fault, aimed at the whole-block disable-delay row, timed

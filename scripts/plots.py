@@ -205,7 +205,22 @@ def delay_plot(signoff_dir, label, out):
     finish(figure, axes, f"detector_delay bench, {label}", os.path.join(out, "disable_delay.png"))
 
 
+def worst_restart(signoff_dir):
+    """The restart run with the highest electrode peak."""
+    peaks = {}
+    for name, folder in bench_runs(signoff_dir, "restart").items():
+        figures = run_figures(folder)
+        if "vpzt_restart_v" not in figures:
+            raise PlotError(f"{folder}: no vpzt_restart_v")
+        peaks[name] = figures["vpzt_restart_v"]
+    if not peaks:
+        raise PlotError("no restart runs")
+    return max(peaks, key=peaks.get)
+
+
 def restart_plot(signoff_dir, label, out, folder_name):
+    if folder_name is None:
+        folder_name = worst_restart(signoff_dir)
     folder = bench_runs(signoff_dir, "restart").get(folder_name)
     if folder is None:
         raise PlotError(f"no restart run {folder_name}")
@@ -431,7 +446,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Datasheet curves and results table")
     parser.add_argument("--root", default=".", help="project tree whose sign-off runs are read")
     parser.add_argument("--records", default="build/records")
-    parser.add_argument("--restart", default="ss_cold_phase_0_vdd_5.0")
+    parser.add_argument("--restart", default=None,
+                        help="restart run folder to plot, by default the one with the highest peak")
     parser.add_argument("--out", default="doc")
     options = parser.parse_args(argv)
 

@@ -22,23 +22,30 @@ reaches the detector through level shifters.
         +-+-->| detector |--+---->| comparator         |<-ibias-| bias |
               +-----^----+  |     | VFWR vs VSTO       |        +--^---+
                     | idis  +-----+--------------------+-----------+ EN
-        discharge, force |                         | EN, cmp
-              +----------+----+              +-----v------+
-              | level_up (x2) |              | level_down | (x2)
-              +-------^-------+              +-----+------+
+  discharge, force, hold_off|                         | EN, cmp
+              +-------------+--+             +-------v----+
+              | level_up (x3)  |             | level_down | (x2)
+              +-------^--------+             +-----+------+
                       |     sequencer (1.8 V)      |
 ```
 
 ## 1 Results
 
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins,
+operating conditions, every row at every corner, the main curves, the test
+mode and the open items.
+
 The figures below come from one CI run (`.ci/run` on a clean clone,
-2026-12-23, at the commit that moved the planted circuit fault into the
-detector; the commits after it change documents and the pending list only),
-which runs `signoff run` on every configuration. The comparator, the active
-diode and the detector are simulated from their extracted layouts
-(capacitance only), and the NVC, the bias and the level shifters from their
-schematics with estimated wire loads. signoff labels such mixed runs "on the
-schematic". No figure comes from the model, which is not built yet.
+2026-12-23, at the commit "Charge guard signs each step by the high
+electrode"; the commits after it change documents, the plot script and its
+plots, and the reasons in the pending list only), which runs `signoff run`
+on every configuration. The
+comparator, the active diode and the detector are simulated from their
+extracted layouts (capacitance only), and the NVC, the bias and the level
+shifters from their schematics with estimated wire loads. signoff labels
+such mixed runs "on the schematic". The model row compares the Python model,
+whose parameters come from block simulations at the same corner, with a
+transistor harvest at that corner.
 
 A figure is given only where the step study (design review record,
 section 4) shows it converged: halving every step and tightening reltol at
@@ -58,16 +65,28 @@ the lowest and highest figure over tt, ss_cold and ff_hot.
 | Efficiency, 2.0 V, 10 mismatch samples | at least 75% | met, not converged | tt only | harvest |
 | Reverse charge per cycle | at most 2% | met, not converged | met at every corner | harvest |
 | Store current while harvesting, 3.3 V | at most 3 uA | met, not converged | tt only | harvest |
-| Standby store current, 3.3 V | at most 50 nA | missed: the weak-vibration case | missed; the three stops read 0.017 to 1.65 nA | standby (pending) |
+| Standby store current, 3.3 V | at most 50 nA | missed: the weak-vibration case, 221.7 nA | missed, 168 to 279 nA; the three stops read 0.016 to 1.93 nA | standby (pending) |
 | Disable delay, 2.0 V | 40 ms to 2 s | 201 ms | 158 to 201 ms | detector_delay |
 | Disable delay, 5.0 V | 40 ms to 2 s | met, not converged | met at every corner | detector_delay |
 | Disable delay, 2.0 V, 10 mismatch samples | 40 ms to 2 s | 182 to 230 ms | tt only | detector_delay |
 | Disable delay, 5.0 V, 10 mismatch samples | 40 ms to 2 s | met, not converged | tt only | detector_delay |
 | Start-up from an empty 1 uF store | at most 50 ms | 15.8 ms | 11.8 to 17.5 ms | startup |
-| Test mode, EN fall after discharge | at most 100 us | met, not converged | met at every corner | testmode |
+| Test mode, EN fall after discharge, 2.0 V | at most 100 us | 14.5 us | 11.4 to 18.5 us | testmode |
+| Test mode, EN fall after discharge, 5.0 V | at most 100 us | met, not converged | met at every corner | testmode |
 | Whole circuit after a stop and restart | at least 75% | met, not converged | met at every corner | intermittent |
 | Bias start-up, 2.0 and 5.0 V | at most 1000 us | 15.8 and 12.3 us | 9.8 to 21.2 us | bias_startup |
-| Model against transistors | at most 3 pp | not built | | model (pending) |
+| Model against transistors (model) | at most 3 pp | met, not in the step study | met at every corner | model |
+| Sequencer bench, failures | 0 | 0 (no corner) | | sequencer_sim |
+| Sequencer reset test, unknown outputs | 0 | 0 (no corner) | | sequencer_sim |
+| Sequencer routing, DRC violations | 0 | 0 | flow's slow and fast corners | sequencer_flow |
+| Sequencer setup and hold slack, 5% derate | at least 0 | | 77.6 ns and 0.167 ns | sequencer_flow |
+
+The model bench is a command bench, outside the step study, and its
+transistor harvest is the harvest bench's deck, which the study does not
+show converged; its figures are printed in the datasheet's model section
+with that caveat, not here. The sequencer's
+figures come from Icarus (the RTL bench, its reset test, and the routed
+netlist) and from the kit's OpenROAD flow on sky130hd.
 
 The project's own rows are listed below.
 
@@ -78,6 +97,7 @@ The project's own rows are listed below.
 | Lock-out release (tt, ss_cold) | 1.5 to 2.0 V | met at tt and ss_cold, not in the step study | startup |
 | Parked detector node | at most 20 nA | missed, not studied (pending) | detector_park |
 | Restart peak, 5.0 V store, four phases | at most 5.5 V | missed, not studied (pending) | restart |
+| Pass resistance of the model | at most 120 ohm | met at every corner, not in the step study | model |
 | Comparator turn-off point (own configuration) | -5.6 to 5.6 mV | met at every corner | comparator_cell |
 | Pass resistance at 2.0 V (own configuration) | at most 120 ohm | met at every corner | active_diode_cell |
 | Disable delay at 2.0 V (own configuration) | 40 ms to 2 s | met at every corner | detector_cell |
@@ -98,8 +118,10 @@ together with ngspice, xschem, Icarus Verilog, Magic, Netgen, KLayout, Yosys
 and OpenROAD on the PATH, and the SKY130 PDK under `$PDK_ROOT`. The last line
 of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failing item is on the pending list. The Python
-model and the bench measurements use numpy, scipy and pytest, which
-`.ci/run` installs in a fresh environment (`requirements.txt`).
+model and the bench measurements use numpy, scipy and pytest, and the plot
+script matplotlib, which `.ci/run` installs in a fresh environment
+(`requirements.txt`). The sequencer's flow uses OpenROAD-flow-scripts under
+`$FLOW_HOME` with its sky130hd platform.
 
 ## 3 Use
 
@@ -122,6 +144,15 @@ Two studies run outside CI and are recorded in the design review record:
 the step study of every bench at tt (`make convergence`, over an hour) and
 the shortest bench of each block at the range crossings (`make crossings`).
 
+The sequencer alone: its Icarus bench and reset test (`make sequencer_sim`)
+and its OpenROAD flow with the gate-level simulation of the routed netlist
+(`make sequencer_flow`).
+
+The model's intermittent-vibration records at tt (`make records`, about two
+minutes), then the datasheet's curves and results tables from the sign-off
+runs of a CI clone (`make plots CLONE=path/to/clone`, which writes
+`doc/img/*.png`, `doc/results.rst` and `doc/model_results.rst`).
+
 ## 4 Contents
 
 The files of the project are listed below.
@@ -132,8 +163,11 @@ The files of the project are listed below.
 | `layout/` | Magic scripts of the drawn comparator, active diode and detector, and the picture script |
 | `spice/conveil.spice` | the hard block, joining the leaf cells |
 | `rtl/sequencer.sv` | self-test sequencer |
+| `rtl/tb/` | the sequencer's self-checking bench, reset test and behavioural model of the analog side |
+| `flow/sequencer/` | the sequencer's flow settings, constraints and timing script |
+| `model/` | Python model of the rectifier and detector, its block decks, the model bench and the records |
 | `benches/` | ngspice testbenches, piezo fixture, bench measurements |
 | `signoff/` | sign-off configurations (the block, and each drawn cell), locked limits, pending list |
-| `scripts/` | the step study and the range-crossing study |
-| `tests/` | tests of the bench measurements, their inputs, and the planted faults |
-| `doc/` | design review record, design notes, layout pictures |
+| `scripts/` | the step study, the range-crossing study, the sequencer's bench and flow commands, the plot script |
+| `tests/` | tests of the bench measurements, the model and the sequencer commands, their inputs, and the planted faults |
+| `doc/` | datasheet, design review record, design notes, curves and layout pictures |
