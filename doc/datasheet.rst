@@ -458,8 +458,9 @@ stays printed in every CI run with its best figure.
   store's open-circuit peak never reaches the store but keeps both peak
   nodes above their fixed threshold of about 1.2 V of electrode, so EN stays
   high and the store supplies the control current. The three stop cases meet
-  the row. A threshold set against the store while EN is low, where no bias
-  runs, has not been tried.
+  the row. Two schematic trials of first stages set against the store
+  while EN is high left EN low in weak vibration but let it fall during
+  full vibration (design notes, section 2); neither was drawn.
 - Parked detector node (row parked_node): a peak node held just below its
   threshold draws tens to hundreds of nanoamps through its first stage. The
   keepers and clamps tried are in the design notes, section 2.

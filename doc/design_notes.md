@@ -146,8 +146,37 @@ failed, its cause and the fix taken.
     50 nA row; the three stop cases read 0.017 to 1.65 nA. The cause is that
     the thresholds are fixed and bias-free, not set against the store. A
     threshold a few hundred millivolts below VSTO needs a store-referenced
-    level in each first stage while EN is low, where no bias runs; no such
-    stage has been tried in this revision. The row stays open.
+    level in each first stage while EN is low, where no bias runs. Two
+    trials are recorded in item 18. The row stays open.
+18. **First stages against the store, two schematic trials.** Both trials
+    replaced each peak node's bias-free first-stage NMOS by an NMOS pair
+    whose tail (6 nA, 168 units of the 1 nA mirror) runs only while EN is
+    high, comparing the limited node with a reference below VCTL, so that
+    with EN low only the hold node or TM_FORCE can raise EN again. They ran
+    the standby bench's weak case alone, at tt on the schematic detector
+    (`signoff sim --schematic`, scratch copy, nothing of it landed). The
+    schematic detector reads 221.7 nA in that case.
+    - Reference two PMOS gate drops below VCTL (its level was not saved in
+      this run): after the weak vibration began EN fell and stayed low,
+      and the store drew 0.035 nA over the last 0.2 s. But EN already fell
+      twice during the 58 ms of full vibration (at 24.7 and 46.3 ms), each
+      time after a peak node had been emptied within a half-cycle by its
+      own pull-down. The cause was not traced in this trial; its tails
+      load the same mirror, so it may share the one that the second
+      trial's traces show.
+    - Reference one NMOS gate drop below a replica of the limiter (1.2 V at
+      3.3 V): the run stalled at 2.3 ms, where EN first rises, with the
+      reference node floating on gates alone; with 0.2 pF on it the run
+      went on, EN fell again after weak vibration (0.085 nA at 0.1 to
+      0.12 s, a run cut at 0.12 s), but it still fell twice in full
+      vibration (at 21.9 and 44.9 ms). The 1 nA mirror now drives about
+      10 pF more gate, so the tails and the first-stage pull-ups come up
+      only 6 to 8 ms after EN, and until then the first-stage outputs
+      float above VCTL and the pull-downs empty the nodes.
+    A first stage that holds its output low without bias while its node is
+    high, and a tail that comes up within the bias start-up time, are
+    needed before such a stage can be drawn. Neither trial was run at other
+    corners or through the other benches.
 
 ## 3 Bias, level shifters and sequencer
 
