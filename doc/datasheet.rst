@@ -394,7 +394,10 @@ sequencer_flow takes the RTL through the kit's OpenROAD flow on sky130hd
 (slow corner ss_n40C_1v60, fast corner ff_100C_1v95, 5% derate) and
 simulates the routed netlist with the same testbench. The flow's own LVS
 step cannot read the kit's cell netlists on this installation, so the
-routed netlist is checked by that gate-level simulation instead.
+routed netlist is checked by that gate-level simulation instead, and the
+row sequencer_gate_level holds its failures to zero. That row was added
+after the CI run of section 5 and is not in its table; ``signoff sim`` of
+the flow bench on the same revision read 0 failures.
 
 9 Restart Exposure at a 5.0 V Store
 ===================================

@@ -101,6 +101,7 @@ The project's own rows are listed below.
 | Comparator turn-off point (own configuration) | -5.6 to 5.6 mV | met at every corner | comparator_cell |
 | Pass resistance at 2.0 V (own configuration) | at most 120 ohm | met at every corner | active_diode_cell |
 | Disable delay at 2.0 V (own configuration) | 40 ms to 2 s | met at every corner | detector_cell |
+| Sequencer testbench on the routed netlist, failures | 0 | 0 (no corner; row added after the CI run, checked by `signoff sim` of the bench) | sequencer_flow |
 
 The comparator's turn-off delay on the conduction ramp is 43.5 us at tt
 and 36.9 to 50.5 us over the corners (a printed row, converged in the step
