@@ -38,7 +38,8 @@ mode and the open items.
 The figures below come from one CI run (`.ci/run` on a clean clone,
 2026-12-23, at the commit "Charge guard signs each step by the high
 electrode"; the commits after it change documents, the plot script and its
-plots, and the reasons in the pending list only), which runs `signoff run`
+plots and the reasons in the pending list, and add the row on the routed
+sequencer's testbench), which runs `signoff run`
 on every configuration. The
 comparator, the active diode and the detector are simulated from their
 extracted layouts (capacitance only), and the NVC, the bias and the level
