@@ -212,6 +212,8 @@ def worst_restart(signoff_dir):
         figures = run_figures(folder)
         if "vpzt_restart_v" not in figures:
             raise PlotError(f"{folder}: no vpzt_restart_v")
+        if not math.isfinite(figures["vpzt_restart_v"]):
+            raise PlotError(f"{folder}: vpzt_restart_v is not a number")
         peaks[name] = figures["vpzt_restart_v"]
     if not peaks:
         raise PlotError("no restart runs")
@@ -262,10 +264,12 @@ def records_plot(records_dir, out):
         lower.plot(record["time_s"], record["en"], style, label=case)
     gated = summary["gated"]
     for key, text in (("t_disable_s", "EN falls"), ("t_enable_s", "EN rises")):
+        # The gated record must disable while stopped and enable again.
         instant = float(gated[key])
-        if math.isfinite(instant):
-            upper.axvline(instant, color="0.5", linewidth=0.8)
-            upper.text(instant, upper.get_ylim()[0], f" {text}", fontsize=7, va="bottom")
+        if not math.isfinite(instant):
+            raise PlotError(f"gated record has no {key}: {gated[key]}")
+        upper.axvline(instant, color="0.5", linewidth=0.8)
+        upper.text(instant, upper.get_ylim()[0], f" {text}", fontsize=7, va="bottom")
     upper.set_ylabel("store voltage (V)")
     upper.legend(fontsize=7)
     upper.grid(True, alpha=0.3)
@@ -383,7 +387,7 @@ def results_table(root, configurations, label, path):
 
 
 # ------------------------------------------------------------------------------
-# Main
+# Model table
 # ------------------------------------------------------------------------------
 
 MODEL_FIGURES = [
@@ -428,11 +432,17 @@ def model_table(block_dir, label, path):
         for corner in CORNERS:
             if key not in figures.get(corner, {}):
                 raise PlotError(f"model run at {corner} printed no {key}")
+            if not math.isfinite(figures[corner][key]):
+                raise PlotError(f"model run at {corner} printed {key} = {figures[corner][key]}")
             lines.append(f"     - {number(figures[corner][key])}")
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     print(f"wrote {path}")
 
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
 
 def block_source(row):
     if row["figure"].startswith("model."):
