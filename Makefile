@@ -12,9 +12,9 @@ CONFIGS  := $(wildcard signoff/*.toml)
 LIMITS   := $(wildcard signoff/*.limits.toml)
 RUNS     := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all netlists rtl layouts tests signoff test harvest convergence crossings clean
+.PHONY: all netlists rtl layouts extracted tests signoff test harvest convergence crossings clean
 
-all: netlists rtl layouts
+all: netlists rtl layouts extracted
 
 # ------------------------------------------------------------------------------
 # Leaf netlists from xschem
@@ -43,6 +43,26 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) \
 	    > $*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "no layout $@, see $(@D)/$*.log"; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Extracted detector with its diode setting
+# ------------------------------------------------------------------------------
+# The kit's pd2nw diode model puts a series resistance of about 1e-11 ohm
+# behind an internal node. On an electrode that conductance turns the
+# solver's rounding into a step-dependent leak of about 6 uS, so every pd2nw
+# instance is given rs_int=0, as the kit's own ESD diodes are. The peak
+# diodes keep their 11 kohm well resistors in series. Magic's netlist comes
+# from signoff with the project's netlist left out (pex empty).
+
+extracted: $(BUILD)/pex/detector.spice
+
+$(BUILD)/pex/detector.spice: $(BUILD)/layout/detector.gds $(BUILD)/xschem/detector.spice
+	@mkdir -p $(@D)
+	signoff extract signoff/detector.toml detector -D pex= > $(@D)/detector.log 2>&1 \
+	    || { cat $(@D)/detector.log; exit 1; }
+	sed -E '/ sky130_fd_pr__diode_pd2nw_11v0 /s/$$/ rs_int=0/' $(BUILD)/extracted/detector.spice > $@
+	@test "$$(grep -c ' sky130_fd_pr__diode_pd2nw_11v0 .* rs_int=0$$' $@)" -gt 0 \
+	    || { echo "no pd2nw diode in $@"; rm -f $@; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Sequencer for d_cosim

@@ -17,10 +17,7 @@ xdut pzt_p pzt_n vsto vctl 0 vddt tm_discharge tm_force tm_hold_off tm_en tm_cmp
 venvelope envelope 0 1
 xpiezo    pzt_p pzt_n envelope piezo voc={2 * vdd}
 
-* Store, Kelvin-tied at the capacitor. The 50 mohm ESR keeps the companion
-* conductance of the 47 uF capacitor finite at nanosecond steps. It was added
-* with the test-mode fix, where an ammeter on such a store stalled the run;
-* this bench ran without it too.
+* store: the 47 uF with its 50 mohm ESR, Kelvin-tied at the capacitor
 cstore    store esr   47u
 resr      esr   0     50m
 rload     store 0     15.6k
@@ -28,13 +25,15 @@ vmsto     vsto  store 0
 vmctl     store vctl  0
 .ic v(store)={vdd}
 
-* tester side unpowered, as in the field
-vvddt     vddt         0 0
+* Tester side unpowered, as in the field. VDDT is tied to VSS through 10 ohm
+* of board trace, because an ideal 0 V source there stopped the 5 us run at
+* 0.94 ms with a time step too small on its branch.
+rvddt      vddt         0 10
 rdischarge tm_discharge 0 10k
-rforce    tm_force     0 10k
-rholdoff  tm_hold_off  0 10k
-cen       tm_en        0 1p
-ccmp      tm_cmp       0 1p
+rforce     tm_force     0 10k
+rholdoff   tm_hold_off  0 10k
+cen        tm_en        0 1p
+ccmp       tm_cmp       0 1p
 
 * ------------------------------------------------------------------------------
 * Ten cycles, the last four measured by the post step

@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import concurrent.futures
 import csv
 import math
 import pathlib
@@ -60,7 +61,6 @@ def finer_deck(text):
     """The deck with every tran step and maximum step halved and reltol tightened."""
     lines = text.splitlines()
     found = 0
-    reltol = None
     for index, line in enumerate(lines):
         words = line.split()
         if words and words[0].lower() == "tran":
@@ -71,18 +71,78 @@ def finer_deck(text):
                 words[4] = halve(words[4])
             lines[index] = " ".join(words)
             found += 1
+    if not found:
+        raise StudyError("no tran line")
+    return finer_reltol("\n".join(lines) + "\n")
+
+
+def stepped_deck(text, step, tighten=False):
+    """The deck with every tran maximum step set to step, the print step no
+    longer than it, and reltol tightened if asked."""
+    lines = text.splitlines()
+    found = 0
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words and words[0].lower() == "tran":
+            if len(words) < 5 or words[4].lower() == "uic":
+                raise StudyError(f"tran line without a maximum step: {line}")
+            if spice_number(words[1]) > spice_number(step):
+                words[1] = step
+            words[4] = step
+            lines[index] = " ".join(words)
+            found += 1
+    if not found:
+        raise StudyError("no tran line")
+    text = "\n".join(lines) + "\n"
+    return finer_reltol(text) if tighten else text
+
+
+def finer_reltol(text):
+    """The deck with reltol tightened and its steps left alone."""
+    lines = text.splitlines()
+    reltol = None
+    for index, line in enumerate(lines):
         setting = re.search(r"\breltol\s*=\s*([0-9.e+-]+)", line, re.IGNORECASE)
         if setting and line.lstrip().lower().startswith(".option"):
             reltol = float(setting.group(1))
             lines[index] = line[:setting.start(1)] + f"{reltol * RELTOL_SHARE:g}" + line[setting.end(1):]
-    if not found:
-        raise StudyError("no tran line")
     if reltol is None:
         end = next((i for i, line in enumerate(lines) if line.strip().lower() == ".end"), None)
         if end is None:
             raise StudyError("no .end line")
         lines.insert(end, f".options reltol={DEFAULT_RELTOL * RELTOL_SHARE:g}")
     return "\n".join(lines) + "\n"
+
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+def spice_number(value):
+    match = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)", value, re.IGNORECASE)
+    if not match:
+        raise StudyError(f"cannot read the step '{value}'")
+    return float(match.group(1)) * SUFFIXES[match.group(2).lower()]
+
+
+def write_step_configs(bench, settings):
+    """One configuration a setting, equal to the project's but for the bench's deck."""
+    text = (ROOT / CONFIG).read_text()
+    decks = {entry["name"]: entry.get("deck") for entry in tomllib.loads(text).get("bench", [])}
+    if not decks.get(bench):
+        raise StudyError(f"no bench {bench} with a deck in {CONFIG}")
+    deck = decks[bench]
+    source = (ROOT / deck).read_text()
+    for name, (step, tighten) in settings.items():
+        copy = STUDY / name / pathlib.Path(deck).name
+        (ROOT / copy.parent).mkdir(parents=True, exist_ok=True)
+        try:
+            (ROOT / copy).write_text(stepped_deck(source, step, tighten))
+        except StudyError as error:
+            raise StudyError(f"{deck}: {error}")
+        config = re.sub(rf'^(\s*deck\s*=\s*)"{re.escape(deck)}"', rf'\g<1>"{copy}"', text,
+                        flags=re.MULTILINE)
+        (ROOT / STUDY / f"{name}.{bench}.toml").write_text(config)
+    return deck
 
 
 def write_configs(benches, keep=()):
@@ -121,14 +181,14 @@ def write_configs(benches, keep=()):
 # Runs
 # ------------------------------------------------------------------------------
 
-def simulate(setting, bench, cores, reuse=False, at=None):
-    """One bench at tt under one setting: its values by (row, where), and CPU seconds."""
+def simulate(setting, bench, cores, reuse=False, at=None, corner="tt"):
+    """One bench at one corner under one setting: its values by (row, where), and CPU seconds."""
     out = STUDY / setting / bench
     timing = ROOT / STUDY / f"{bench}.{setting}.cpu"
     if reuse and (ROOT / out / "spec" / "values.csv").is_file():
         cpu = float(timing.read_text()) if timing.is_file() else None
     else:
-        command = ["signoff", "sim", str(STUDY / f"{setting}.{bench}.toml"), bench, "--corner", "tt",
+        command = ["signoff", "sim", str(STUDY / f"{setting}.{bench}.toml"), bench, "--corner", corner,
                    "--samples", "0", "-j", str(cores), "--out", str(out)]
         if at:
             command += ["--at", at]
@@ -210,6 +270,79 @@ def number(value):
     return "" if value is None else f"{value:.6g}"
 
 
+def spread(figure, values):
+    """Largest difference between the settings, and whether it is inside the tolerance."""
+    if any(value is None for value in values):
+        return "", "", "no value"
+    change = max(values) - min(values)
+    rule = tolerance(figure)
+    if rule is None:
+        return f"{change:.4g}", "none given", "not judged"
+    kind, amount = rule
+    if kind == "abs":
+        return f"{change:.4g}", f"{amount:g}", "yes" if change < amount else "NO"
+    if values[0] == 0:
+        return f"{change:.4g}", f"{100 * amount:g}%", "yes" if change == 0 else "NO"
+    share = change / abs(values[0])
+    return f"{100 * share:.3g}%", f"{100 * amount:g}%", "yes" if share < amount else "NO"
+
+
+def step_study(args):
+    """One bench at one corner over a list of maximum steps, and the last step
+    again with reltol tightened."""
+    if len(args.benches) != 1:
+        print("convergence.py: --steps takes exactly one bench", file=sys.stderr)
+        return 1
+    bench = args.benches[0]
+    settings = {f"{args.corner}_max{step.replace('.', 'p')}": (step, False) for step in args.steps}
+    last = args.steps[-1]
+    settings[f"{args.corner}_max{last.replace('.', 'p')}_reltol"] = (last, True)
+    try:
+        write_step_configs(bench, settings)
+    except StudyError as error:
+        print(f"convergence.py: {error}", file=sys.stderr)
+        return 1
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.parallel) as pool:
+        runs = {name: pool.submit(simulate, name, bench, args.cores, False, args.at, args.corner)
+                for name in settings}
+    values = {name: run.result()[0] for name, run in runs.items()}
+    cpu = {name: run.result()[1] for name, run in runs.items()}
+
+    figures = rows_by_figure()
+    results = []
+    failed = False
+    for figure, names in sorted(figures.items()):
+        if not figure.startswith(bench + "."):
+            continue
+        places = sorted({where for found in values.values() for (row, where) in found
+                         if row in names})
+        for where in places:
+            row = [next((found[(name, where)] for name in names if (name, where) in found), None)
+                   for found in values.values()]
+            change, allowed, inside = spread(figure, row)
+            failed |= inside in ("NO", "no value")
+            results.append((figure, where, *(number(value) for value in row), change, allowed,
+                            inside))
+            print(" ".join(str(cell) for cell in results[-1]), flush=True)
+
+    header = ["Figure", "Where"]
+    header += [f"{step} {'reltol/2' if tighten else ''}".strip() for step, tighten in settings.values()]
+    header += ["Spread", "Tolerance", "Inside"]
+    notes = [(bench, name, why(bench, name)) for name, found in values.items() if not found]
+    text = "\n\n".join([
+        f"Bench {bench} at {args.corner} ({args.at or 'its own points'}) at each maximum step, "
+        "and at the last step with reltol tightened.",
+        rst_table(header, results),
+        rst_table(["Bench", "Run", "Reason"], notes or [("none", "", "")]),
+        rst_table(["Run", "CPU s"], [(name, "not recorded" if seconds is None else f"{seconds:.0f}")
+                                     for name, seconds in cpu.items()]),
+    ]) + "\n"
+    (ROOT / STUDY / args.table).write_text(text)
+    print(f"table in {STUDY / args.table}")
+    return 1 if failed else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="convergence.py")
     parser.add_argument("benches", nargs="*", help="benches to study, default all with a deck")
@@ -218,7 +351,13 @@ def main(argv=None):
                         help="take these benches' figures from their last runs")
     parser.add_argument("--table", default="table.rst", help="table file under build/convergence")
     parser.add_argument("--at", help="passed to signoff sim, for instance vdd=2.0")
+    parser.add_argument("--steps", nargs="+", metavar="STEP",
+                        help="maximum steps of one bench, for instance 10u 5u 2.5u")
+    parser.add_argument("--corner", default="tt", help="corner of a --steps study")
+    parser.add_argument("--parallel", type=int, default=4, help="settings run at once in a --steps study")
     args = parser.parse_args(argv)
+    if args.steps:
+        return step_study(args)
 
     config = tomllib.loads((ROOT / CONFIG).read_text())
     benches = args.benches or [bench["name"] for bench in config.get("bench", []) if "deck" in bench]
