@@ -31,9 +31,7 @@ xdut pzt_p pzt_n store store 0 vddt tm_discharge tm_force tm_hold_off tm_en tm_c
 venvelope envelope 0 pwl(0 1 {tstop} 1 {tstop + 100u} 0 {trestart} 0 {trestart + 100u} 1)
 xpiezo    pzt_p pzt_n envelope piezo voc={2 * vdd}
 
-* Store, Kelvin-tied at the capacitor, with its load switched off while
-* stopped. The 50 mohm ESR keeps its companion conductance finite at short
-* steps.
+* store: the 47 uF with its 50 mohm ESR, Kelvin-tied, load off while stopped
 cstore    store esr    47u
 resr      esr   0      50m
 rload     store loaded 15.6k
@@ -41,8 +39,8 @@ sload     loaded 0 envelope 0 loadswitch
 .model loadswitch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 .ic v(store)={vdd}
 
-* tester side unpowered, as in the field
-vvddt      vddt         0 0
+* tester side unpowered, VDDT tied to VSS through 10 ohm of board trace
+rvddt      vddt         0 10
 rdischarge tm_discharge 0 10k
 rforce     tm_force     0 10k
 rholdoff   tm_hold_off  0 10k

@@ -17,12 +17,13 @@ xdut pzt_p pzt_n vsto vsto 0 vddt tm_discharge tm_force tm_hold_off tm_en tm_cmp
 venvelope envelope 0 1
 xpiezo    pzt_p pzt_n envelope piezo voc=4.0
 
-* VSTO and VCTL are Kelvin-tied at the capacitor without ammeters.
-cstore    vsto  0     1u
+* store: the 1 uF with its 50 mohm ESR, VSTO and VCTL Kelvin-tied at it
+cstore    vsto  esr   1u
+resr      esr   0     50m
 .ic v(vsto)=0
 
-* tester side unpowered, as in the field
-vvddt      vddt         0 0
+* tester side unpowered, VDDT tied to VSS through 10 ohm of board trace
+rvddt      vddt         0 10
 rdischarge tm_discharge 0 10k
 rforce     tm_force     0 10k
 rholdoff   tm_hold_off  0 10k

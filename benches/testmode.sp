@@ -28,8 +28,7 @@ rtestern drive_n pzt_n {rtester}
 ctesterp pzt_p   0     {ctester}
 ctestern pzt_n   0     {ctester}
 
-* Store, VSTO and VCTL tied at the capacitor. The 50 mohm ESR keeps the
-* capacitor's companion conductance finite at nanosecond steps.
+* store: the 47 uF with its 50 mohm ESR, VSTO and VCTL tied at it
 cstore    store esr   47u
 resr      esr   0     50m
 rload     store 0     15.6k
@@ -39,7 +38,10 @@ rload     store 0     15.6k
 * Tester and sequencer
 * ------------------------------------------------------------------------------
 
-vvddt vddt 0 {vtest}
+* tester supply through 1 ohm of cable and board trace, 100 nF at the block
+vtester   vtester 0    {vtest}
+rvddt     vtester vddt 1
+cvddt     vddt    0    100n
 
 * The clock runs at 10 Hz through the 25 ms vibration burst and at 10 MHz
 * from 0.5 ms after it, so the burst costs no clock events and the clock

@@ -117,8 +117,29 @@ def finish(figure, axes, label, path):
     print(f"wrote {path}")
 
 
-def efficiency_plot(signoff_dir, label, out, model_curves=None):
+def model_points(signoff_dir):
+    """The model bench's efficiency at each corner's own store voltage."""
+    points = {}
+    for name, folder in bench_runs(signoff_dir, "model").items():
+        corner, _ = parse_where(name)
+        log = os.path.join(folder, "command.log")
+        stored = os.path.join(folder, "model_parameters.txt")
+        if not os.path.isfile(log) or not os.path.isfile(stored):
+            raise PlotError(f"model run {folder} has no command.log or model_parameters.txt")
+        with open(log) as handle:
+            found = {m.group(1): float(m.group(2)) for m in map(FIGURE_LINE.match, handle) if m}
+        with open(stored) as handle:
+            store = {m.group(1): float(m.group(2)) for m in
+                     (re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", line) for line in handle) if m}
+        if "eff_model_pct" not in found or "store_v" not in store:
+            raise PlotError(f"model run {folder} gives no eff_model_pct or store_v")
+        points[corner] = (store["store_v"], found["eff_model_pct"])
+    return points
+
+
+def efficiency_plot(signoff_dir, label, out):
     figure, axes = plt.subplots(figsize=(5.5, 3.6))
+    model = model_points(signoff_dir)
     for corner in CORNERS:
         points = []
         for name, folder in bench_runs(signoff_dir, "harvest").items():
@@ -133,18 +154,18 @@ def efficiency_plot(signoff_dir, label, out, model_curves=None):
         if not points:
             raise PlotError(f"no harvest runs at {corner}")
         store, efficiency = zip(*points)
-        axes.plot(store, efficiency, "o", color=COLOURS[corner], label=f"{corner}, extracted core")
-        if model_curves and corner in model_curves:
-            store_model, efficiency_model = model_curves[corner]
-            axes.plot(store_model, efficiency_model, "-", color=COLOURS[corner], alpha=0.6,
-                      label=f"{corner}, model")
+        axes.plot(store, efficiency, "o-", color=COLOURS[corner], label=f"{corner}, extracted core")
+        if corner not in model:
+            raise PlotError(f"no model run at {corner}")
+        axes.plot(*model[corner], "x", color=COLOURS[corner], markersize=9,
+                  label=f"{corner}, model at its own store")
     axes.axhline(75, color="0.3", linestyle="--", linewidth=1)
     axes.text(2.02, 75.5, "specification, 75%", fontsize=7)
     axes.set_xlabel("store voltage VSTO (V)")
     axes.set_ylabel("efficiency (%)")
     axes.set_ylim(70, 100)
     axes.legend(fontsize=7, loc="lower right")
-    finish(figure, axes, f"harvest bench, {label}", os.path.join(out, "efficiency.png"))
+    finish(figure, axes, f"harvest and model benches, {label}", os.path.join(out, "efficiency.png"))
 
 
 def standby_plot(signoff_dir, label, out):

@@ -14,7 +14,7 @@ xdut pzt_p pzt_n vsto vctl 0 vddt tm_discharge tm_force tm_hold_off tm_en tm_cmp
 venvelope envelope 0 1
 xpiezo    pzt_p pzt_n envelope piezo voc={2 * vdd}
 
-* store Kelvin-tied at the capacitor, held by the load
+* store: the 47 uF with its 50 mohm ESR, Kelvin-tied, held by the load
 cstore    store esr   47u
 resr      esr   0     50m
 rload     store 0     15.6k
@@ -22,8 +22,8 @@ vmsto     vsto  store 0
 vmctl     store vctl  0
 .ic v(store)={vdd}
 
-* tester side unpowered
-vvddt      vddt         0 0
+* tester side unpowered, VDDT tied to VSS through a board trace
+rvddt      vddt         0 10
 rdischarge tm_discharge 0 10k
 rforce     tm_force     0 10k
 rholdoff   tm_hold_off  0 10k

@@ -336,6 +336,38 @@ failed, its cause and the fix taken.
    every corner and both store voltages (`signoff sim` runs of this
    revision). The runs at a 2.0 V store take about 40 s instead of 26 s.
 
+11. **Efficiency moved with the time step.** With zero-volt sources at the
+    block's electrode pins, the harvest at tt and a 2.0 V store read 97.02%
+    at a 10 us maximum step, 91.09% at 5 us and 95.37% at 2.5 us. At 5 us
+    about 11 uA, proportional to the falling electrode's voltage, entered
+    that electrode's pin while the pass device was off and left the other
+    pin through the converter NMOS that clamps it, and the store took in
+    6.9% less charge than the electrodes delivered. Ammeters on every
+    terminal of the four converter devices showed none of it at the falling
+    electrode, and the peak diode's junction and capacitance currents and
+    the extracted capacitors on that pin were picoamps, so the pin's
+    currents did not add up. The kit's pd2nw model places a series
+    resistance of 6e-10 ohm, divided by the diode's area factor, behind an
+    internal node. That conductance of about 1e10 S on a 2 V electrode turns
+    the solver's rounding (about 2e-16 of the node voltage) into microamps
+    of current that no element carries, and its size follows the step. A
+    one-diode deck shows the same: at 0.7 V forward the source read 0 A
+    against 176 nA once the series resistance was set to zero. An ammeter in
+    series with each peak diode moved the error off the electrode (97.14% at
+    5 us), while ammeters at the well-junction diodes did not. Every pd2nw
+    instance of the detector now has rs_int=0, as the kit's own ESD diodes
+    do. The peak diodes keep their 11 kohm well resistors in series, so no
+    physical resistance is lost. The drawn detector is simulated from Magic's
+    extraction with that setting added. The harvest then reads 97.12, 97.13
+    and 97.15% at 10, 5 and 2.5 us (tt, 2.0 V, `scripts/convergence.py
+    --steps` runs of this revision).
+12. **Ideal VDDT source stopped the finer harvest.** With a 5 us maximum step
+    the harvest stopped at 0.94 ms with a time step too small on the branch
+    of the 0 V source that held VDDT. VDDT is now tied to VSS through 10 ohm
+    of board trace in every whole-block bench, as in the standby bench, and
+    the test-mode bench feeds it from the tester through 1 ohm with 100 nF
+    at the block.
+
 ## 5 Layout
 
 1. **Generators draw at the origin.** Magic's `_draw` procedures ignore the
