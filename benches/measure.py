@@ -279,26 +279,57 @@ def intermittent(wave, stop_at, restart_at, supply, settle, voc):
     }
 
 
-def standby(waves, span, supply, returned_limit=1e-12):
-    """Worst store draw (VCTL plus any current drawn through VSTO) over the stop
-    cases, in nA. A current returned into the store voids the run. A case
-    whose EN stays high counts its draw as it is, and en_fell_<case> says so."""
+def finished(wave, end, what):
+    """A run whose data stops short of its end time was cut by the simulator."""
+    last = wave["time"][-1]
+    if last < end * (1 - 1e-6):
+        raise MeasureError(f"{what}: the run ends at {last:.6g} s, short of its {end:g} s")
+
+
+def store_draw(wave, start, stop, returned_limit, what):
+    """Mean store draw in A: VCTL plus any current drawn through VSTO. A
+    current returned into the store through VSTO voids the run."""
+    time = wave["time"]
+    returned = mean(time, column(wave, "i(vmsto)"), start, stop)
+    if returned > returned_limit:
+        raise MeasureError(f"{what}: {1e9 * returned:.3g} nA flows back into the store")
+    return mean(time, column(wave, "i(vmctl)") - column(wave, "i(vmsto)"), start, stop)
+
+
+def stop_instant(wave):
+    found = crossings(wave["time"], column(wave, "v(envelope)"), 0.5, False)
+    if not found:
+        raise MeasureError("the source never stops")
+    return found[0]
+
+
+def standby(waves, span, supply, end, returned_limit=1e-12):
+    """Store draw of each stop case over the last span of its run, in nA, and
+    the worst of them. EN must fall after the stop and stay low through the
+    window."""
     figures = {}
-    faults = []
+    draws = []
     for name, wave in waves.items():
+        what = f"stop {name}"
+        finished(wave, end, what)
+        window(wave, end - span, end)
         time = wave["time"]
-        end = time[-1]
-        drawn = column(wave, "i(vmctl)") - column(wave, "i(vmsto)")
-        draw = 1e9 * mean(time, drawn, end - span, end)
-        returned = mean(time, column(wave, "i(vmsto)"), end - span, end)
-        fell = crossings(time, column(wave, "v(xdut.en)"), 0.5 * supply, False, time[0], end - span)
-        if returned > returned_limit:
-            faults.append(f"stop {name}: {1e9 * returned:.3g} nA flows back into the store")
+        enable = column(wave, "v(xdut.en)")
+        stop = stop_instant(wave)
+        falls = crossings(time, enable, 0.5 * supply, False, stop)
+        if not falls:
+            raise MeasureError(f"{what}: EN never falls after the stop at {stop:.4g} s")
+        if falls[0] > end - span:
+            raise MeasureError(f"{what}: EN falls at {falls[0]:.4g} s, inside the window")
+        if np.any(enable[time >= end - span] > 0.5 * supply):
+            raise MeasureError(f"{what}: EN is high again inside the window")
+        draw = 1e9 * store_draw(wave, end - span, end, returned_limit, what)
         figures[f"istore_{name}_na"] = draw
-        figures[f"en_fell_{name}"] = 1 if fell else 0
-    if faults:
-        raise MeasureError("; ".join(faults))
-    figures["istore_na"] = max(value for key, value in figures.items() if key.startswith("istore_"))
+        figures[f"t_disable_{name}_ms"] = 1e3 * (falls[0] - stop)
+        draws.append(draw)
+    if not draws:
+        raise MeasureError("no stop case")
+    figures["istore_na"] = max(draws)
     return figures
 
 
@@ -397,6 +428,17 @@ def startup(wave, target, supply, floor=0.25):
 # Command line, run as the post step of a bench
 # ------------------------------------------------------------------------------
 
+# stop cases of the standby deck
+STOP_CASES = ["phase0", "phase60", "phase120", "phase180", "phase240", "phase300",
+              "rest0v6", "rest1v5", "rest2v5"]
+
+
+def run_end(args):
+    if args.end is None:
+        raise MeasureError("no --end given for the run")
+    return args.end
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="measure.py")
     parser.add_argument("bench", choices=["harvest", "intermittent", "standby", "startup",
@@ -409,7 +451,8 @@ def main(argv=None):
     parser.add_argument("--restart", type=float)
     parser.add_argument("--settle", type=float, default=1e-3)
     parser.add_argument("--span", type=float, default=0.1)
-    parser.add_argument("--cases", default="top,mid,zero,weak")
+    parser.add_argument("--cases", default=",".join(STOP_CASES))
+    parser.add_argument("--end", type=float, help="end time of each run of the deck")
     parser.add_argument("--target", type=float, default=2.0)
     parser.add_argument("--voc", type=float, help="open-circuit peak, default twice the store")
     args = parser.parse_args(argv)
@@ -431,7 +474,7 @@ def main(argv=None):
             figures = comparator(wave("comparator_ramp"), wave("comparator_slow"), supply)
         elif args.bench == "standby":
             waves = {case: wave("standby_" + case) for case in args.cases.split(",")}
-            figures = standby(waves, args.span, supply)
+            figures = standby(waves, args.span, supply, run_end(args))
         else:
             figures = startup(wave("startup"), args.target, supply)
     except MeasureError as error:

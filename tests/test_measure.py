@@ -4,6 +4,7 @@
 
 import math
 import pathlib
+import shutil
 import sys
 
 import numpy as np
@@ -234,32 +235,49 @@ def test_intermittent_enable_falling_after_restart_voids_the_run():
 # ------------------------------------------------------------------------------
 # Standby
 # ------------------------------------------------------------------------------
+# The source stops at 0.1 s and EN falls at 0.4 s. Afterwards the block draws
+# a steady current, a quarter of it through VSTO.
 
-def standby_wave(drawn_nano):
-    time = np.linspace(0.0, 1.0, 2001)
-    enable = np.where(time < 0.4, 3.3, 0.0)
-    drawn = np.where(time < 0.4, 2e-6, drawn_nano * 1e-9)
+STOP_END = 1.0
+
+
+def standby_wave(drawn_nano, fall=0.4, end=STOP_END):
+    time = np.linspace(0.0, end, int(round(2000 * end)) + 1)
+    enable = np.where(time < fall, 3.3, 0.0)
+    drawn = np.where(time < fall, 2e-6, drawn_nano * 1e-9)
     return {
         "time": time,
-        "v(xdut.en)": enable,
+        "v(envelope)": np.where(time < 0.1, 1.0, 0.0),
+        "v(pzt_p)": np.zeros_like(time),
+        "v(pzt_n)": np.zeros_like(time),
         "i(vmsto)": -0.25 * drawn,
         "i(vmctl)": 0.75 * drawn,
+        "v(xdut.en)": enable,
     }
+
+
+def test_standby_known_answers():
+    figures = measure.standby({"phase0": standby_wave(12.0)}, 0.1, 3.3, STOP_END)
+    assert figures["istore_phase0_na"] == pytest.approx(12.0, rel=1e-6)
+    assert figures["t_disable_phase0_ms"] == pytest.approx(300.0, abs=0.5)
+    assert figures["istore_na"] == pytest.approx(12.0, rel=1e-6)
 
 
 @pytest.mark.parametrize("first, second", [(12.0, 40.0), (40.0, 12.0)])
 def test_standby_takes_worst_case(first, second):
-    figures = measure.standby({"top": standby_wave(first), "zero": standby_wave(second)}, 0.1, 3.3)
-    assert figures["istore_top_na"] == pytest.approx(first)
-    assert figures["istore_zero_na"] == pytest.approx(second)
+    waves = {"phase0": standby_wave(first), "rest1v5": standby_wave(second)}
+    figures = measure.standby(waves, 0.1, 3.3, STOP_END)
+    assert figures["istore_phase0_na"] == pytest.approx(first)
+    assert figures["istore_rest1v5_na"] == pytest.approx(second)
     assert figures["istore_na"] == pytest.approx(40.0)
 
 
-@pytest.mark.parametrize("worst", ["top", "mid", "zero", "weak"])
-def test_standby_takes_worst_of_four_stops(worst):
-    draws = {"top": 12.0, "mid": 20.0, "zero": 8.0, "weak": 15.0}
+@pytest.mark.parametrize("worst", [measure.STOP_CASES[0], measure.STOP_CASES[-1]])
+def test_standby_takes_worst_of_every_stop(worst):
+    draws = {name: 10.0 + index for index, name in enumerate(measure.STOP_CASES)}
     draws[worst] = 45.0
-    figures = measure.standby({name: standby_wave(draw) for name, draw in draws.items()}, 0.1, 3.3)
+    figures = measure.standby({name: standby_wave(draw) for name, draw in draws.items()},
+                              0.1, 3.3, STOP_END)
     for name, draw in draws.items():
         assert figures[f"istore_{name}_na"] == pytest.approx(draw)
     assert figures["istore_na"] == pytest.approx(45.0)
@@ -269,23 +287,73 @@ def test_standby_current_returned_into_store_voids_the_run():
     wave = standby_wave(10.0)
     wave["i(vmsto)"] = np.where(wave["time"] < 0.4, 0.0, 1.5e-6)
     with pytest.raises(measure.MeasureError, match="back into the store"):
-        measure.standby({"top": standby_wave(10.0), "mid": wave}, 0.1, 3.3)
+        measure.standby({"phase0": standby_wave(10.0), "phase60": wave}, 0.1, 3.3, STOP_END)
 
 
-def test_standby_draw_through_vsto_counts():
+def test_standby_run_ending_early_fails():
+    waves = {"phase0": standby_wave(10.0), "phase60": standby_wave(10.0, end=0.9)}
+    with pytest.raises(measure.MeasureError, match="stop phase60: the run ends at 0.9 s"):
+        measure.standby(waves, 0.1, 3.3, STOP_END)
+
+
+@pytest.mark.parametrize("fall", [2.0, 0.05])
+def test_standby_enable_never_falling_after_the_stop_fails(fall):
+    with pytest.raises(measure.MeasureError, match="EN never falls after the stop"):
+        measure.standby({"phase0": standby_wave(222.0, fall=fall)}, 0.1, 3.3, STOP_END)
+
+
+def test_standby_enable_falling_inside_the_window_fails():
+    with pytest.raises(measure.MeasureError, match="inside the window"):
+        measure.standby({"phase0": standby_wave(10.0, fall=0.95)}, 0.1, 3.3, STOP_END)
+
+
+def test_standby_enable_rising_again_fails():
     wave = standby_wave(10.0)
-    figures = measure.standby({"top": wave}, 0.1, 3.3)
-    # a quarter of the draw leaves through VSTO, three quarters through VCTL
-    assert figures["istore_top_na"] == pytest.approx(10.0)
+    wave["v(xdut.en)"] = np.where(wave["time"] > 0.85, 3.3, wave["v(xdut.en)"])
+    with pytest.raises(measure.MeasureError, match="high again"):
+        measure.standby({"phase0": wave}, 0.1, 3.3, STOP_END)
 
 
-def test_standby_counts_a_case_whose_enable_stays_high():
-    awake = standby_wave(222.0)
-    awake["v(xdut.en)"] = np.full_like(awake["time"], 3.3)
-    figures = measure.standby({"top": standby_wave(10.0), "weak": awake}, 0.1, 3.3)
-    assert figures["en_fell_top"] == 1
-    assert figures["en_fell_weak"] == 0
-    assert figures["istore_na"] == pytest.approx(222.0)
+def test_standby_source_that_never_stops_fails():
+    wave = standby_wave(10.0)
+    wave["v(envelope)"] = np.ones_like(wave["time"])
+    with pytest.raises(measure.MeasureError, match="never stops"):
+        measure.standby({"phase0": wave}, 0.1, 3.3, STOP_END)
+
+
+def write_stops(folder, draws):
+    for name, draw in draws.items():
+        write(folder / f"standby_{name}.dat", standby_wave(draw))
+
+
+def test_standby_command_prints_figures(tmp_path, capsys):
+    write_stops(tmp_path, {name: 20.0 for name in measure.STOP_CASES})
+    write_stops(tmp_path, {"rest2v5": 33.0})
+    assert measure.main(["standby", "--dir", str(tmp_path), "--supply", "3.3",
+                         "--end", str(STOP_END)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["istore_na"]) == pytest.approx(33.0, rel=1e-5)
+    assert float(printed["istore_phase300_na"]) == pytest.approx(20.0, rel=1e-5)
+
+
+def test_standby_command_missing_stop_fails(tmp_path, capsys):
+    write_stops(tmp_path, {name: 20.0 for name in measure.STOP_CASES[1:]})
+    assert measure.main(["standby", "--dir", str(tmp_path), "--supply", "3.3",
+                         "--end", str(STOP_END)]) == 1
+    assert "standby_phase0.dat" in capsys.readouterr().err
+
+
+def test_standby_command_without_end_fails(tmp_path):
+    write_stops(tmp_path, {name: 20.0 for name in measure.STOP_CASES})
+    assert measure.main(["standby", "--dir", str(tmp_path), "--supply", "3.3"]) == 1
+
+
+def test_standby_command_cut_run_fails(tmp_path, capsys):
+    write_stops(tmp_path, {name: 20.0 for name in measure.STOP_CASES})
+    shutil.copy(CASES / "standby_cut.dat", tmp_path / "standby_rest0v6.dat")
+    assert measure.main(["standby", "--dir", str(tmp_path), "--supply", "3.3",
+                         "--end", str(STOP_END)]) == 1
+    assert "short of its 1 s" in capsys.readouterr().err
 
 
 # ------------------------------------------------------------------------------
