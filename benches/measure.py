@@ -333,6 +333,34 @@ def standby(waves, span, supply, end, returned_limit=1e-12):
     return figures
 
 
+def weak_vibration(wave, span, supply, end, weak, returned_limit=1e-12, tolerance=0.1):
+    """Store draw over the last span of a run of weak vibration, in nA. The
+    swing across the piezo in the window must match its open-circuit peak of
+    weak times the store, and no electrode may reach the store."""
+    what = f"weak vibration at {weak:g} of the store"
+    finished(wave, end, what)
+    inside = window(wave, end - span, end)
+    time = wave["time"]
+    plus = column(wave, "v(pzt_p)")[inside]
+    minus = column(wave, "v(pzt_n)")[inside]
+    across = plus - minus
+    swing = 0.5 * (across.max() - across.min())
+    if abs(swing - weak * supply) > tolerance * weak * supply:
+        raise MeasureError(f"{what}: the piezo swings {swing:.3g} V about its centre, "
+                           f"not {weak * supply:.3g} V")
+    electrode = max(plus.max(), minus.max())
+    if electrode >= supply:
+        raise MeasureError(f"{what}: an electrode reaches {electrode:.3g} V, the store's level")
+    enable = column(wave, "v(xdut.en)")
+    figures = {
+        "istore_na": 1e9 * store_draw(wave, end - span, end, returned_limit, what),
+        "vpiezo_v": swing,
+        "vpzt_max_v": electrode,
+        "en_high": 1 if np.interp(end, time, enable) > 0.5 * supply else 0,
+    }
+    return figures
+
+
 def before_edge(time, values, level, rising, start):
     """Index of the last sample before values first cross level after start."""
     outside = values > level if rising else values < level
@@ -441,8 +469,8 @@ def run_end(args):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="measure.py")
-    parser.add_argument("bench", choices=["harvest", "intermittent", "standby", "startup",
-                                          "comparator"])
+    parser.add_argument("bench", choices=["harvest", "intermittent", "standby", "weak_vibration",
+                                          "startup", "comparator"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--supply", type=float)
     parser.add_argument("--cycles", type=int, default=10)
@@ -453,6 +481,7 @@ def main(argv=None):
     parser.add_argument("--span", type=float, default=0.1)
     parser.add_argument("--cases", default=",".join(STOP_CASES))
     parser.add_argument("--end", type=float, help="end time of each run of the deck")
+    parser.add_argument("--weak", type=float, help="open-circuit peak over the store")
     parser.add_argument("--target", type=float, default=2.0)
     parser.add_argument("--voc", type=float, help="open-circuit peak, default twice the store")
     args = parser.parse_args(argv)
@@ -475,6 +504,13 @@ def main(argv=None):
         elif args.bench == "standby":
             waves = {case: wave("standby_" + case) for case in args.cases.split(",")}
             figures = standby(waves, args.span, supply, run_end(args))
+        elif args.bench == "weak_vibration":
+            weak = args.weak
+            if weak is None:
+                if "SIGNOFF_WEAK" not in os.environ:
+                    raise MeasureError("no open-circuit peak given (--weak or SIGNOFF_WEAK)")
+                weak = float(os.environ["SIGNOFF_WEAK"])
+            figures = weak_vibration(wave("weak_vibration"), args.span, supply, run_end(args), weak)
         else:
             figures = startup(wave("startup"), args.target, supply)
     except MeasureError as error:

@@ -147,29 +147,45 @@ def efficiency_plot(signoff_dir, label, out, model_curves=None):
     finish(figure, axes, f"harvest bench, {label}", os.path.join(out, "efficiency.png"))
 
 
+def standby_groups(signoff_dir):
+    """Worst store current of each group of standby and weak-vibration cases,
+    by corner."""
+    groups = {"stop at a phase, worst of six": {}, "stop at a rest level, worst of three": {},
+              "weak vibration up to 0.5 VSTO": {}, "weak vibration, 0.7 and 0.9 VSTO": {}}
+    names = list(groups)
+    for name, folder in bench_runs(signoff_dir, "standby").items():
+        corner, _ = parse_where(name)
+        figures = run_figures(folder)
+        for group, prefix in ((names[0], "istore_phase"), (names[1], "istore_rest")):
+            values = [value for key, value in figures.items() if key.startswith(prefix)]
+            if not values:
+                raise PlotError(f"{folder}: no {prefix}*_na")
+            groups[group][corner] = max(values)
+    for name, folder in bench_runs(signoff_dir, "weak_vibration").items():
+        corner, values = parse_where(name)
+        figures = run_figures(folder)
+        if "istore_na" not in figures:
+            raise PlotError(f"{folder}: no istore_na")
+        group = names[2] if float(values["weak"]) <= 0.5 else names[3]
+        groups[group][corner] = max(groups[group].get(corner, 0.0), figures["istore_na"])
+    return groups
+
+
 def standby_plot(signoff_dir, label, out):
     figure, axes = plt.subplots(figsize=(5.5, 3.6))
-    cases = ["top", "mid", "zero", "weak"]
-    markers = {"top": "v", "mid": "s", "zero": "^", "weak": "x"}
-    for case in cases:
-        temperatures, currents = [], []
-        for name, folder in bench_runs(signoff_dir, "standby").items():
-            corner, _ = parse_where(name)
-            figures = run_figures(folder)
-            key = f"istore_{case}_na"
-            if key not in figures:
-                raise PlotError(f"{folder}: no {key}")
-            temperatures.append(TEMPERATURES[corner])
-            currents.append(max(figures[key], 1e-3))
-        order = np.argsort(temperatures)
-        axes.semilogy(np.array(temperatures)[order], np.array(currents)[order],
-                      marker=markers[case], label=f"stop, {case}" if case != "weak" else "weak vibration")
+    markers = ["v", "s", "x", "+"]
+    for marker, (group, currents) in zip(markers, standby_groups(signoff_dir).items()):
+        corners = sorted(currents, key=lambda corner: TEMPERATURES[corner])
+        axes.semilogy([TEMPERATURES[corner] for corner in corners],
+                      [max(currents[corner], 1e-3) for corner in corners],
+                      marker=marker, label=group)
     axes.axhline(50, color="0.3", linestyle="--", linewidth=1)
     axes.text(-40, 60, "specification, 50 nA", fontsize=7)
     axes.set_xlabel("temperature (C), corner ss_cold / tt / ff_hot")
     axes.set_ylabel("store current at 3.3 V (nA)")
     axes.legend(fontsize=7)
-    finish(figure, axes, f"standby bench, {label}", os.path.join(out, "standby.png"))
+    finish(figure, axes, f"standby and weak-vibration benches, {label}",
+           os.path.join(out, "standby.png"))
 
 
 def delay_plot(signoff_dir, label, out):

@@ -357,6 +357,94 @@ def test_standby_command_cut_run_fails(tmp_path, capsys):
 
 
 # ------------------------------------------------------------------------------
+# Weak vibration
+# ------------------------------------------------------------------------------
+# A centred swing of WEAK times the store across the piezo, each electrode
+# rectified to VSS, and 150 nA drawn with EN high, a fifth of it through VSTO.
+
+WEAK = 0.5
+WEAK_END = 1.25
+
+
+def weak_wave(peak=WEAK * 3.3, drawn=150e-9, offset=0.0, end=WEAK_END):
+    time = np.linspace(0.0, end, int(round(8000 * end)) + 1)
+    across = offset + peak * np.sin(OMEGA * time)
+    return {
+        "time": time,
+        "v(envelope)": np.full_like(time, 0.25),
+        "v(pzt_p)": np.maximum(across, 0.0),
+        "v(pzt_n)": np.maximum(-across, 0.0),
+        "i(vmsto)": np.full_like(time, -0.2 * drawn),
+        "i(vmctl)": np.full_like(time, 0.8 * drawn),
+        "v(xdut.en)": np.full_like(time, 3.3),
+    }
+
+
+def test_weak_vibration_known_answers():
+    figures = measure.weak_vibration(weak_wave(), 0.1, 3.3, WEAK_END, WEAK)
+    assert figures["istore_na"] == pytest.approx(150.0, rel=1e-6)
+    assert figures["vpiezo_v"] == pytest.approx(1.65, rel=1e-3)
+    assert figures["vpzt_max_v"] == pytest.approx(1.65, rel=1e-3)
+    assert figures["en_high"] == 1
+
+
+def test_weak_vibration_enable_low_reads_its_draw():
+    wave = weak_wave(drawn=0.05e-9)
+    wave["v(xdut.en)"] = np.zeros_like(wave["time"])
+    figures = measure.weak_vibration(wave, 0.1, 3.3, WEAK_END, WEAK)
+    assert figures["istore_na"] == pytest.approx(0.05, rel=1e-6)
+    assert figures["en_high"] == 0
+
+
+@pytest.mark.parametrize("peak", [0.5 * WEAK * 3.3, 2 * WEAK * 3.3])
+def test_weak_vibration_wrong_amplitude_fails(peak):
+    with pytest.raises(measure.MeasureError, match="swings"):
+        measure.weak_vibration(weak_wave(peak=peak), 0.1, 3.3, WEAK_END, WEAK)
+
+
+def test_weak_vibration_electrode_at_the_store_fails():
+    with pytest.raises(measure.MeasureError, match="the store's level"):
+        measure.weak_vibration(weak_wave(offset=1.7), 0.1, 3.3, WEAK_END, WEAK)
+
+
+def test_weak_vibration_current_returned_into_store_voids_the_run():
+    wave = weak_wave()
+    wave["i(vmsto)"] = -wave["i(vmsto)"]
+    with pytest.raises(measure.MeasureError, match="back into the store"):
+        measure.weak_vibration(wave, 0.1, 3.3, WEAK_END, WEAK)
+
+
+def test_weak_vibration_run_ending_early_fails():
+    with pytest.raises(measure.MeasureError, match="short of its 1.25 s"):
+        measure.weak_vibration(weak_wave(end=1.0), 0.1, 3.3, WEAK_END, WEAK)
+
+
+def test_weak_vibration_command(tmp_path, capsys, monkeypatch):
+    write(tmp_path / "weak_vibration.dat", weak_wave())
+    arguments = ["weak_vibration", "--dir", str(tmp_path), "--supply", "3.3", "--end", "1.25"]
+    monkeypatch.delenv("SIGNOFF_WEAK", raising=False)
+    assert measure.main(arguments) == 1
+    monkeypatch.setenv("SIGNOFF_WEAK", "0.5")
+    assert measure.main(arguments) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["istore_na"]) == pytest.approx(150.0, rel=1e-5)
+
+
+def test_weak_vibration_missing_vector_fails(tmp_path):
+    wave = weak_wave()
+    del wave["i(vmctl)"]
+    write(tmp_path / "weak_vibration.dat", wave)
+    assert measure.main(["weak_vibration", "--dir", str(tmp_path), "--supply", "3.3",
+                         "--end", "1.25", "--weak", "0.5"]) == 1
+
+
+def test_weak_vibration_garbled_file_fails(tmp_path):
+    shutil.copy(CASES / "garbled.dat", tmp_path / "weak_vibration.dat")
+    assert measure.main(["weak_vibration", "--dir", str(tmp_path), "--supply", "3.3",
+                         "--end", "1.25", "--weak", "0.5"]) == 1
+
+
+# ------------------------------------------------------------------------------
 # Comparator
 # ------------------------------------------------------------------------------
 # The drop rises through the turn-on point, then falls at 16 mV/ms, or at
