@@ -242,8 +242,9 @@ the transistor harvest runs (points) and the model (lines).
 -------------------
 
 The store current once vibration has stopped and the detector has settled is
-shown below against temperature, for each stop case of the standby bench and
-for the weak vibration that never reaches the store.
+shown below against temperature. It gives the worst stop at a phase of the
+source and at a rest level of the electrode, and the worst weak vibration
+with an open-circuit peak of at most half the store and of 0.7 to 0.9 of it.
 
 .. image:: img/standby.png
 
@@ -457,13 +458,14 @@ shifters are not drawn. The drawn blocks are listed below.
 The items below are open, and ``signoff/pending`` lists them. Each row
 stays printed in every CI run with its best figure.
 
-- Standby current (row standby_current): a weak vibration at half the
+- Weak vibration (row weak_vibration): a vibration at 0.35 to 0.5 of the
   store's open-circuit peak never reaches the store but keeps both peak
   nodes above their fixed threshold of about 1.2 V of electrode, so EN stays
-  high and the store supplies the control current. The three stop cases meet
-  the row. Two schematic trials of first stages set against the store
-  while EN is high left EN low in weak vibration but let it fall during
-  full vibration (design notes, section 2); neither was drawn.
+  high and the store supplies the control current. The stops of the standby
+  bench meet the standby row. Two schematic trials of first stages set
+  against the store while EN is high left EN low in weak vibration but let
+  it fall during full vibration (design notes, section 2); neither was
+  drawn.
 - Parked detector node (row parked_node): a peak node held just below its
   threshold draws tens to hundreds of nanoamps through its first stage. The
   keepers and clamps tried are in the design notes, section 2.

@@ -335,6 +335,22 @@ failed, its cause and the fix taken.
    period; the steps stay under about 100 ns and the time reversal is gone at
    every corner and both store voltages (`signoff sim` runs of this
    revision). The runs at a 2.0 V store take about 40 s instead of 26 s.
+11. **Standby stops with the store through its wiring.** The standby bench
+   fed the store from an ideal source, and such a store stopped ngspice at
+   the EN edge in stops at several phases (Conveil Design Review, review of
+   the drawn core, finding W2). The bench now feeds the store from its
+   source through 0.1 ohm of wiring and 1 uF with 10 mohm of ESR at the
+   block, with the ammeters between that node and the pins. It stops the
+   source at six phases of its current (0 to 300 degrees in steps of 60) and
+   at the points of the falling half-cycle that leave PZT_P resting at 0.6,
+   1.5 and 2.5 V. Every stop ran to its end at tt, ss_cold and ff_hot, so no
+   bench element had to be mended. The worst stops read 0.056, 0.018 and
+   2.75 nA at tt, ss_cold and ff_hot, and EN fell 0.31 to 0.72 s after the
+   stop. The longest delays, 0.71 and 0.72 s at ss_cold, follow the stops
+   that leave PZT_N at the store (0 and 300 degrees), so the weak-vibration
+   bench runs 1.19 s or more of weak vibration (`signoff sim` runs of this
+   revision). Each stop took about 64 s of CPU on a loaded machine, where
+   the former stops took 63 s.
 
 ## 5 Layout
 
