@@ -52,6 +52,12 @@ ccmp       tm_cmp       0 1p
 * resting electrode, so it is damped towards backward Euler.
 .options xmu=0.45
 
+* The restart is paced at the harvest bench's 10 us step by breakpoints every
+* 10 us. At the 50 us maximum step one step spanned the comparator's turn-off
+* at ff_hot and the lock-out latch fell with it, which voided the run.
+vpace pace 0 pulse(0 1 {trestart - 1m} 10u 10u 10u 40u)
+rpace pace 0 1meg
+
 .save v(envelope) v(pzt_p) v(pzt_n) v(vsto) i(vmsto) i(vmctl) v(xdut.vfwr) v(xdut.cmp) v(xdut.en)
 
 .control

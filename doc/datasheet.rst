@@ -233,8 +233,10 @@ model's records.
 6.1 Efficiency
 --------------
 
-The efficiency against the store voltage at each corner is shown below, from
-the transistor harvest runs (points) and the model (lines).
+The efficiency against the store voltage at each corner is shown below. The
+joined points are the harvest bench on the extracted core at each store
+voltage that a row asks for, and the cross is the model bench's figure at the
+corner's own store voltage (3.3 V at tt, 2.0 V at ss_cold, 5.0 V at ff_hot).
 
 .. image:: img/efficiency.png
 

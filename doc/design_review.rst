@@ -280,11 +280,11 @@ are listed below.
        and the store's voltage, capacitance and load, and a run whose store
        takes in more charge than the source moves through the electrodes
        (more than 0.2%) is void. The step study (section 4) shows the
-       comparator, bias start-up, start-up and standby stops converged. At
-       tt 2.0 V the harvest efficiency follows the integrator's charge error
-       (efficiency close to 97.1% plus twice the charge gain), the finer run
-       stops at 0.95 ms, and no setting tried was converged. Open.
-     - make convergence (pending convergence_study)
+       figures converged. The harvest efficiency did not converge until the
+       step-dependent leak of the pd2nw diodes was found and removed
+       (section 8, W1); it now moves by at most 0.033 pp over the maximum
+       step (section 4.1).
+     - make convergence, section 4
    * - V2
      - Standby read one stop case of three, and the integrator pumped the
        resting electrode.
@@ -292,10 +292,10 @@ are listed below.
      - The store draw is the VCTL current plus any current drawn through
        VSTO, a current returned into the store voids the run, and every case
        prints its figure. The bench stops with the electrode at the store
-       voltage, at 1.5 V and near 0 V, and adds a weak vibration at half the
-       store's open-circuit peak. The stops read 0.052 nA at tt. The weak
-       vibration keeps EN high and draws 222 nA, so the row is open.
-     - standby at every corner (row standby_current, pending)
+       voltage, at 1.5 V and near 0 V. The weak vibration first added here
+       is now a row of its own, and the stops were widened to six phases
+       and three rest levels (section 8, W2 and W4).
+     - standby at every corner
    * - V3
      - Restarts at a 5.0 V store overstress the converter gates.
      - high
@@ -348,14 +348,10 @@ with its own settings and once with every step and maximum step halved and
 reltol tightened, and prints both figures. A figure stands where the change
 is under 0.2 pp of efficiency, 0.02 pp of reverse charge, 10% of standby and
 2% of a time. The finer reltol is 2.5e-4 for the block benches and 5e-4 for
-the whole-block benches, which stop near 0.9 ms at 2.5e-4. The table below
-comes from one run of the study during this revision, with the drawn
-comparator and active diode and partly before the detector was drawn. It
-was not repeated on the final netlists, except for the test-mode bench: once
-its pacing source paced every period (design notes, section 4, item 10),
-``python3 scripts/convergence.py testmode`` was run again on the drawn core
-and the completed sequencer (188 CPU seconds for the base runs, 1,046 for
-the finer ones), and its row below comes from that run.
+the whole-block benches. The table below comes from
+``python3 scripts/convergence.py`` runs of each bench on 2026-12-23, once
+the detector's diodes had rs_int=0 (section 8, W1), on the drawn
+comparator, active diode and detector.
 
 .. list-table::
    :header-rows: 1
@@ -367,75 +363,179 @@ the finer ones), and its row below comes from that run.
      - Base
      - Finer
      - Stands
-   * - comparator.delay_us
+   * - harvest.eff_pct
+     - 2.0 V, 3.3 V
+     - 10 us, xmu=0.45
+     - 97.117, 98.246%
+     - see section 4.1
+     - yes (within 0.033 pp)
+   * - intermittent.restart_eff_pct
+     - 3.3 V
+     - 50 us, 10 us paced restart, xmu=0.45
+     - 98.291%
+     - 98.290%
+     - yes (-0.001 pp)
+   * - standby.istore_na
+     - 3.3 V, nine stops
+     - 50 us, xmu=0.3
+     - 0.05649 nA
+     - 0.05661 nA
+     - yes (+0.2%)
+   * - startup.t_ready_ms
      - tt
-     - 0.25 us step
-     - 43.46 us
-     - 43.59 us
-     - yes (+0.3%)
+     - 10 us, xmu=0.3
+     - 15.748 ms
+     - 15.750 ms
+     - yes (+0.01%)
+   * - testmode.t_en_fall_us
+     - 2.0 V, 5.0 V
+     - 10 us, xmu=0.45, 200 ns pacing
+     - 14.46, 9.22 us
+     - 14.46, 9.14 us
+     - yes (0%, -0.87%)
+   * - detector_delay.t_disable_ms
+     - 2.0 V, 5.0 V
+     - 50 us, xmu=0.45
+     - 200.62, 755.50 ms
+     - 200.76, 755.77 ms
+     - yes (+0.07%, +0.04%)
    * - bias_startup.t_settle_us
      - 2.0 V, 5.0 V
      - 0.1 us step
      - 15.82, 12.26 us
-     - 15.81, 12.08 us
-     - yes (-0.1%, -1.5%)
-   * - startup.t_ready_ms
+     - 15.83, 12.04 us
+     - yes (+0.06%, -1.8%)
+   * - comparator.delay_us
      - tt
-     - 10 us, xmu=0.3
-     - 15.779 ms
-     - 15.788 ms
-     - yes (+0.06%)
-   * - standby, three stops
-     - 3.3 V
-     - 50 us, xmu=0.3
-     - 0.05177 nA
-     - 0.05179 nA
-     - yes
-   * - testmode.t_en_fall_us
-     - 2.0 V, 5.0 V
-     - 10 us, xmu=0.45, 200 ns pacing
-     - 14.46, 9.07 us
-     - 14.47, 8.69 us
-     - yes at 2.0 V (+0.07%), no at 5.0 V (-4.2%)
-   * - detector_delay.t_disable_ms
-     - 2.0 V
-     - 50 us
-     - 190.15 ms
-     - 190.30 ms
-     - yes (+0.08%)
-   * - detector_delay.t_disable_ms
-     - 5.0 V
-     - 50 us
-     - 716.37 ms
-     - none
-     - no, the finer run passed 30 min
-   * - harvest.eff_pct
-     - 2.0 V
-     - 10 us, xmu=0.45
-     - 97.05%
-     - none
-     - no, the finer run stopped at 0.95 ms
-   * - intermittent.restart_eff_pct
-     - tt
+     - 0.25 us step
+     - 43.46 us
+     - 43.39 us
+     - yes (-0.16%)
+   * - restart.t_over_ms (printed)
+     - 5.0 V, phases 0 and 90
      - 50 us, xmu=0.45
-     - 97.95%
-     - void
-     - no, the finer run made 0.97% of charge
+     - 0.1060, 0.0624 ms
+     - 0.1061, 0.0654 ms
+     - yes at 0, no at 90 (+4.8%)
+   * - restart.vpzt_restart_v
+     - 5.0 V, phases 0, 90, 180, 270
+     - 50 us, xmu=0.45
+     - 5.758, 5.822, 5.112, 5.164 V
+     - 5.762, 5.824, 5.243, 5.172 V
+     - no tolerance; phase 180 moves 0.13 V
+   * - detector_park.ipark_na
+     - tt
+     - own settings
+     - 255.0 nA
+     - 253.1 nA
+     - no tolerance (-0.7%)
+   * - weak_vibration.istore_na
+     - 3.3 V, eight cases
+     - 50 us, xmu=0.3
+     - 0.081 to 221.7 nA
+     - 0.075 to 221.7 nA
+     - yes in seven cases, no at 0.35 after full vibration (+18.7%)
 
-The harvest efficiency was also read under twelve other settings at tt
-2.0 V. It ranged from 93.1 to 99.7% and followed the charge that the
-integrator made or lost across the floating piezo: efficiency stayed within
-a few tenths of 97.1% plus twice the store's charge gain in percent. At the
-bench's own settings the charge gain is -0.15 to -0.21% at every corner and
-store voltage (CI run of 2026-12-23), and the charge guard voids any run
-that gains more than 0.2%. The guard signs each step's rectifier current by
-the electrode that is high (design notes, section 4, item 9); an earlier
-count over half-cycles of the source read -0.03% on the first cut. Settings tried
-without a converged result: ``xmu`` of 0.3 and 0.2, the plain trapezoidal
-method, ``trtol=1`` (97.04% at 10 us, over 7 minutes at 5 us) and 10 pF from
-each electrode to VSS. The efficiency, restart efficiency, test-mode delay
-and 5.0 V disable-delay figures are therefore printed and held by their rows
-in CI, but not shown converged.
+The cases with EN high (0.5 of the store and above) draw the bias and
+comparator current and do not move. The cases with EN low leave a peak node
+parked near its first stage's threshold, where the draw grows exponentially
+with the node's level. At 0.35 of the store after full vibration the draw
+read 1.52 and 1.80 nA at 50 and 25 us with ``xmu=0.3``, and 1.82 and 4.31 nA
+with ``xmu=0.45`` (plain ngspice runs of the same netlist under signoff's
+settings), so that figure stands on neither setting. It is far below the
+50 nA limit, and the row's verdict comes from the EN-high cases. The
+restart peaks are printed on a 50 us maximum step, which samples the peak
+of a passive conduction coarsely. Both benches belong to the detector's
+second revision and stay in the pending list's step-study item.
+
+The settings and CPU seconds of each pair of runs are in the tables that
+the script writes under ``build/convergence``. The standby and
+weak-vibration pairs took 521 and 926, and 495 and 880 CPU seconds.
+
+4.1 Harvest over the Maximum Step
+---------------------------------
+
+The harvest bench was run with ``python3 scripts/convergence.py harvest
+--steps 10u 5u 2.5u`` at tt (2.0 and 3.3 V), ss_cold and ff_hot (2.0 V):
+at maximum steps of 10, 5 and 2.5 us, and at 2.5 us with reltol halved to
+5e-4. The bench keeps its 10 us step and ``xmu=0.45``. Its figures are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 12 12 12 14 20
+
+   * - Figure
+     - 10 us
+     - 5 us
+     - 2.5 us
+     - 2.5 us, reltol/2
+     - Spread
+     - Tolerance, stands
+   * - eff_pct, tt 2.0 V
+     - 97.117
+     - 97.129
+     - 97.146
+     - 97.148
+     - 0.031 pp
+     - 0.2 pp, yes
+   * - eff_pct, tt 3.3 V
+     - 98.246
+     - 98.261
+     - 98.278
+     - 98.278
+     - 0.033 pp
+     - 0.2 pp, yes
+   * - eff_pct, ss_cold 2.0 V
+     - 97.354
+     - 97.365
+     - 97.380
+     - 97.385
+     - 0.031 pp
+     - 0.2 pp, yes
+   * - eff_pct, ff_hot 2.0 V
+     - 96.947
+     - 96.956
+     - 96.971
+     - 96.972
+     - 0.026 pp
+     - 0.2 pp, yes
+   * - qrev_pct, tt 2.0 V
+     - 0.000130
+     - 0.000129
+     - 0.000130
+     - 0.000121
+     - 0.00001 pp
+     - 0.02 pp, yes
+   * - qrev_pct, tt 3.3 V
+     - 0.000158
+     - 0.000175
+     - 0.000156
+     - 0.000130
+     - 0.00005 pp
+     - 0.02 pp, yes
+   * - qrev_pct, ss_cold 2.0 V
+     - 0.000116
+     - 0.000115
+     - 0.000114
+     - 0.000115
+     - 0.000002 pp
+     - 0.02 pp, yes
+   * - qrev_pct, ff_hot 2.0 V
+     - 0.000203
+     - 0.000154
+     - 0.000154
+     - 0.000142
+     - 0.00006 pp
+     - 0.02 pp, yes
+
+The twelve runs at tt took 72, 185, 392 and 603 CPU seconds for the four
+settings (both store voltages together), and those at ss_cold and ff_hot
+34 to 37, 95 to 102, 191 to 201 and 291 to 309 s. Before the diodes had
+rs_int=0 the same bench read 97.02, 91.09 and 95.37% at 10, 5 and 2.5 us
+(section 8, W1). The settings tried then without a converged result were
+``xmu`` of 0.3 and 0.2, the plain trapezoidal method, ``trtol=1`` and 10 pF
+from each electrode to VSS.
 
 5 Range Crossings
 =================
@@ -448,7 +548,7 @@ blocks' extracted netlists: slow and cold with a 5.0 V store
 (slow_passives_low), and fast at 85 C with the passives high and a 5.0 V
 store (fast_passives_high). Each row of those benches is printed against its
 limit. The results of the first run are listed below, with the figures
-of the second run (see below) where it replaced them.
+of the later runs (see below) where they replaced them.
 
 .. list-table::
    :header-rows: 1
@@ -460,12 +560,13 @@ of the second run (see below) where it replaced them.
      - Worst at
    * - whole path, harvest
      - efficiency, reverse charge, current, drop, peak
-     - met: 96.87 to 98.71%, at most 0.00022%, 0.22 to 0.30 uA, 192 to
-       334 mV, at most 5.32 V
+     - met: 96.95 to 98.79%, at most 0.00025%, 0.21 to 0.30 uA, 188 to
+       335 mV, at most 5.31 V (third run)
      - fast_hot_low, slow_cold_high
    * - whole path, harvest
      - turn-on edges (printed)
-     - 2.5 a cycle, above the 2 expected
+     - 2 a cycle at every crossing (third run); 2.5 a cycle at
+       fast_passives_high in the first run
      - fast_passives_high
    * - active_diode, active_diode_cell
      - pass resistance
@@ -506,8 +607,15 @@ benches again at all four crossings: the detector's disable delay read
 14.26 and 8.77 us at slow_cold_high, fast_hot_low, slow_passives_low and
 fast_passives_high, with no stop and no time reversal. It took 8 minutes
 of wall time, most of it the test-mode run at slow_cold_high. The other
-benches were not run again. The open crossing, the turn-on edges at
-fast_passives_high, is in the pending list.
+benches were not run again then.
+
+A third run, ``python3 scripts/crossings.py --bench harvest -j 3`` on
+2026-12-23, ran the harvest bench at the four crossings once the detector's
+diodes had rs_int=0 (section 8, W1). It read 96.95 to 98.79% of efficiency,
+at most 0.00025% of reverse charge, 0.21 to 0.30 uA, 188 to 335 mV of drop,
+at most 5.31 V at the electrodes, and 2 turn-on edges a cycle at every
+crossing, fast_passives_high included, so the pass device no longer turns
+on a third time there. The other benches were not run again.
 
 6 Drawn Core
 ============
@@ -600,3 +708,98 @@ four are listed below.
 The first circuit fault, aimed at the whole-block disable-delay row, timed
 out at ss_cold with a 5.0 V store and was replaced (design notes, section 5,
 item 4).
+
+8 Review of the Drawn Core, the Model and the Sequencer
+=======================================================
+
+The landed design with its drawn core, model and sequencer was reviewed
+again by running its own netlists outside the project. The findings, their
+fixes and the runs that show them are listed below. The detector's second
+revision, which is still to come, carries W5 to W7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or state
+     - Covered by
+   * - W1
+     - Harvest at tt and a 2.0 V store with zero-volt sources at the
+       electrode pins read 97.06, 91.11 and 95.38% at maximum steps of 10,
+       5 and 2.5 us. At 5 us about 10 uA crossed between the electrodes
+       while the pass device was off, and the store took in 2.9% less
+       charge.
+     - high
+     - The kit's pd2nw diode model puts a series resistance of about
+       1e-11 ohm behind an internal node, and on an electrode that
+       conductance turned the solver's rounding into the step-dependent
+       current (design notes, section 4, item 12). Every pd2nw instance of
+       the detector has rs_int=0, in the schematic and in the extracted
+       netlist that is simulated. The harvest reads within 0.033 pp at 10,
+       5 and 2.5 us and with reltol halved, at tt (2.0 and 3.3 V), ss_cold
+       and ff_hot (2.0 V), and its reverse charge within 0.0001 pp
+       (section 4.1).
+     - step table of section 4.1, harvest at every corner
+   * - W2
+     - The whole-block benches fed the store from an ideal source, and the
+       EN edge then stopped ngspice in some stops that the standby bench did
+       not try.
+     - high
+     - Harvest, intermittent, restart and test mode feed the store through
+       the 47 uF with its ESR, start-up through the 1 uF with its ESR, and
+       the standby and weak-vibration benches through 0.1 ohm of wiring and
+       1 uF with its ESR at the block. VDDT is tied to VSS through 10 ohm,
+       and in the test-mode bench fed from the tester through 1 ohm with
+       100 nF. The standby bench stops at six phases of the source (0 to
+       300 degrees) and at three rest levels of PZT_P (about 0.55, 1.45
+       and 2.45 V), prints each stop and takes the worst, and fails a run
+       that ends early or whose EN never falls. Every stop ran to its end
+       at every corner, and the row reads 0.056, 0.018 and 2.75 nA at tt,
+       ss_cold and ff_hot (signoff sim runs of this revision).
+     - standby at every corner
+   * - W3
+     - The stops that ran were sound.
+     - none
+     - None needed. The new stops agree with it.
+     - standby at every corner
+   * - W4
+     - The weak-vibration case sat in the specification's standby row,
+       which is about a stop.
+     - medium
+     - The standby row reads the stops only. The project row
+       weak_vibration (at most 50 nA at 3.3 V) runs open-circuit peaks of
+       0.2, 0.35 and 0.5 times the store after full vibration and from
+       rest, and prints 0.7 and 0.9 times the store after full vibration as
+       a stretch row. It misses at 168 to 279 nA, because the detector's
+       falling threshold is fixed near 1.2 V of electrode, and stays on the
+       pending list with its limit.
+     - weak_vibration at every corner (pending)
+   * - W5
+     - The detector's unbiased state holds the parked-node, restart and
+       weak-vibration rows open.
+     - high
+     - Open, for the detector's second revision.
+     - detector_park, restart, weak_vibration (pending)
+   * - W6
+     - The leaf schematics are netlists drawn as grids.
+     - medium
+     - Open, for the detector's second revision, which draws the node
+       channel once as its own subcell.
+     - the schematics as opened in xschem
+   * - W7
+     - The drawn detector is about four times larger than its content.
+     - medium
+     - Open, for the detector's second revision, at no more than
+       30,000 um2.
+     - the detector's own configuration
+   * - W8
+     - The efficiency curve said that it showed the model, and showed
+       points only.
+     - low
+     - The curve joins the transistor points of each corner and marks the
+       model bench's figure at the corner's own store voltage, and the
+       datasheet says so.
+     - the plot

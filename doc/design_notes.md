@@ -352,7 +352,7 @@ failed, its cause and the fix taken.
    revision). Each stop took about 64 s of CPU on a loaded machine, where
    the former stops took 63 s.
 
-11. **Efficiency moved with the time step.** With zero-volt sources at the
+12. **Efficiency moved with the time step.** With zero-volt sources at the
     block's electrode pins, the harvest at tt and a 2.0 V store read 97.02%
     at a 10 us maximum step, 91.09% at 5 us and 95.37% at 2.5 us. At 5 us
     about 11 uA, proportional to the falling electrode's voltage, entered
@@ -360,9 +360,10 @@ failed, its cause and the fix taken.
     pin through the converter NMOS that clamps it, and the store took in
     6.9% less charge than the electrodes delivered. Ammeters on every
     terminal of the four converter devices showed none of it at the falling
-    electrode, and the peak diode's junction and capacitance currents and
-    the extracted capacitors on that pin were picoamps, so the pin's
-    currents did not add up. The kit's pd2nw model places a series
+    electrode, the peak diode's junction and capacitance currents and the
+    extracted capacitors on that pin were picoamps, and the comparator's
+    input on VFWR drew its steady 0.19 uA, so the pin's currents did not add
+    up. The kit's pd2nw model places a series
     resistance of 6e-10 ohm, divided by the diode's area factor, behind an
     internal node. That conductance of about 1e10 S on a 2 V electrode turns
     the solver's rounding (about 2e-16 of the node voltage) into microamps
@@ -377,12 +378,24 @@ failed, its cause and the fix taken.
     extraction with that setting added. The harvest then reads 97.12, 97.13
     and 97.15% at 10, 5 and 2.5 us (tt, 2.0 V, `scripts/convergence.py
     --steps` runs of this revision).
-12. **Ideal VDDT source stopped the finer harvest.** With a 5 us maximum step
+13. **Ideal VDDT source stopped the finer harvest.** With a 5 us maximum step
     the harvest stopped at 0.94 ms with a time step too small on the branch
     of the 0 V source that held VDDT. VDDT is now tied to VSS through 10 ohm
     of board trace in every whole-block bench, as in the standby bench, and
     the test-mode bench feeds it from the tester through 1 ohm with 100 nF
     at the block.
+
+14. **EN fell after a restart at ff_hot.** Once the diodes had rs_int=0 and
+    VDDT its trace, the intermittent run at ff_hot was void: EN rose 1 ms
+    after the restart and fell 6.14 ms after it, with the lock-out output
+    falling in the same step. One step of 37 us had spanned the
+    comparator's turn-off. Run again with breakpoints every 10 us, and every
+    5 us, from 1 ms before the restart, EN stayed high and the restart
+    efficiency read 98.57 and 98.58% (plain ngspice runs of the same netlist
+    under signoff's settings). With either change alone the 50 us run also
+    kept EN high, so the fall was a step that crossed a switching edge, not
+    a hold time. The intermittent bench now paces its restart window at
+    10 us, the step the harvest bench is shown converged at.
 
 ## 5 Layout
 
