@@ -398,9 +398,8 @@ sequencer_flow takes the RTL through the kit's OpenROAD flow on sky130hd
 simulates the routed netlist with the same testbench. The flow's own LVS
 step cannot read the kit's cell netlists on this installation, so the
 routed netlist is checked by that gate-level simulation instead, and the
-row sequencer_gate_level holds its failures to zero. That row was added
-after the CI run of section 5 and is not in its table; ``signoff sim`` of
-the flow bench on the same revision read 0 failures.
+row sequencer_gate_level holds its failures to zero. It read 0 failures in
+the CI run of section 5.
 
 9 Restart Exposure at a 5.0 V Store
 ===================================
@@ -412,16 +411,16 @@ drop. The restart bench runs four restart phases at each corner after a stop
 that leaves PZT_P at the store. The worst peak and the time above the 5.5 V
 gate rating in one restart are given in section 5 (rows restart_overstress
 and restart_overstress_time). In the CI run the peak exceeds 5.5 V at restart
-phases 0 and 90 at every corner (5.54 to 6.12 V) and at phase 270 at
-ss_cold (6.05 V); the other runs peak at 5.10 to 5.35 V. The time above the
-rating is at most 0.079 ms a restart at tt, 0.169 ms at ss_cold and
-0.017 ms at ff_hot.
+phases 0 and 90 at tt and ss_cold (5.76 to 6.11 V) and at phase 90 at
+ff_hot (5.53 V); phase 0 at ff_hot peaks at 5.49 V and the other runs at
+5.11 to 5.36 V. The time above the rating is at most 0.106 ms a restart at
+tt, 0.237 ms at ss_cold and 0.012 ms at ff_hot.
 
 This row is not met. A junction clamp from VFWR to the store, capacitive
 kicks of the hold node and a wider replica device were tried without
 bringing the peak below 5.5 V (design notes, section 2). With one restart a
 minute (525,600 restarts a year), the time above the rating adds up to
-about 42 s a year at tt and 89 s a year at the worst corner and phase. The
+about 56 s a year at tt and 125 s a year at the worst corner and phase. The
 power team must judge this exposure of the g5v0d10v5 gates against its
 reliability rules before the block is used with a store near 5.0 V.
 
@@ -463,17 +462,19 @@ stays printed in every CI run with its best figure.
 - Weak vibration (row weak_vibration): a vibration at 0.35 to 0.5 of the
   store's open-circuit peak never reaches the store but keeps both peak
   nodes above their fixed threshold of about 1.2 V of electrode, so EN stays
-  high and the store supplies the control current. The stops of the standby
-  bench meet the standby row. Two schematic trials of first stages set
-  against the store while EN is high left EN low in weak vibration but let
-  it fall during full vibration (design notes, section 2); neither was
-  drawn.
+  high and the store supplies the control current (168 to 279 nA). The
+  stops of the standby bench meet the standby row. Two schematic trials of
+  first stages set against the store while EN is high left EN low in weak
+  vibration but let it fall during full vibration (design notes, section 2);
+  neither was drawn.
 - Parked detector node (row parked_node): a peak node held just below its
-  threshold draws tens to hundreds of nanoamps through its first stage. The
-  keepers and clamps tried are in the design notes, section 2.
+  threshold draws tens to about a thousand nanoamps through its first stage.
+  The keepers and clamps tried are in the design notes, section 2.
 - Restart overstress at a 5.0 V store (row restart_overstress), section 9.
-- The step study does not show the harvest, intermittent, 5.0 V test-mode
-  and 5.0 V detector-delay figures converged (design review record,
-  section 4).
-- The pass device turns on 2.5 times a cycle, not 2, at the fast and hot
-  crossing with high passives and a 5.0 V store (range-crossing study).
+- The step study shows the harvest, intermittent, standby, start-up,
+  test-mode, disable-delay, bias and comparator figures converged. Two
+  benches of the detector's state are not: the weak-vibration cases with EN
+  low, whose draw of a few nanoamps moves with the step because a peak node
+  is parked near its threshold, and the restart bench's peaks on its 50 us
+  step. The parked-node figure has no tolerance in the study (design review
+  record, section 4).

@@ -139,16 +139,13 @@ reading of the plan and the specification.
 
 Finding R3 asks for the CPU time of every bench. The table below comes from
 the CI run of 2026-12-23 on a clean clone (``.ci/run`` with an empty HOME,
-commit "Charge guard signs each step by the high electrode", 8 cores).
-Each ngspice run is one thread, so the time of a run is the span from its
-deck being written to its last output file, summed over the runs of the
-bench; with up to 8 runs at once on 8 cores that span is close to its CPU
-time. The model bench runs its block decks side by side, so its CPU time is
-larger than its span. The command benches are timed the same way, from
-their folders. For the first 9 minutes of this CI run one ngspice run of
-the step study (test mode at tt, 5.0 V, finer settings) shared the 8 cores,
-so the spans of the runs started then may read a little long. The budget
-column is the plan's, per run.
+commit "Intermittent restart paced at 10 us, step study and step table of
+this revision", 8 cores). Each ngspice run is one thread, so the time of a
+run is the span from its deck being written to its last output file, summed
+over the runs of the bench; with up to 8 runs at once on 8 cores that span
+is close to its CPU time. The model bench runs its block decks side by side,
+so its CPU time is larger than its span. The command benches are timed the
+same way, from their folders. The budget column is the plan's, per run.
 
 .. list-table::
    :header-rows: 1
@@ -159,103 +156,107 @@ column is the plan's, per run.
      - Time of all runs
      - Longest run
      - Budget per run
-   * - detector_delay (conveil)
-     - 26
-     - 1,216 s
-     - 77 s
-     - 60 s
-   * - testmode (conveil)
-     - 6
-     - 1,068 s
-     - 591 s
-     - 60 s
    * - standby (conveil)
      - 3
-     - 721 s (four cases a run)
-     - 242 s
+     - 1,618 s (nine stops a run)
+     - 552 s
      - 3 min
+   * - weak_vibration (conveil)
+     - 24
+     - 1,546 s
+     - 74 s
+     - not budgeted
+   * - detector_delay (conveil)
+     - 26
+     - 1,116 s
+     - 46 s
+     - 60 s
+   * - intermittent (conveil)
+     - 3
+     - 670 s
+     - 236 s
+     - 5 min
    * - restart (conveil)
      - 12
-     - 671 s
-     - 61 s
+     - 651 s
+     - 57 s
      - not budgeted
    * - harvest (conveil)
      - 20
-     - 581 s
+     - 580 s
      - 40 s
      - 90 s
-   * - intermittent (conveil)
-     - 3
-     - 361 s
-     - 130 s
-     - 5 min
    * - model (conveil)
      - 3
-     - 267 s (decks side by side)
-     - 98 s
+     - 289 s (decks side by side)
+     - 101 s
      - 4 min
+   * - testmode (conveil)
+     - 6
+     - 170 s
+     - 34 s
+     - 60 s
    * - comparator (conveil)
      - 3
-     - 122 s
-     - 42 s
+     - 129 s
+     - 45 s
      - not budgeted
    * - sequencer_flow (conveil)
      - 1
-     - 99 s
-     - 99 s
+     - 105 s
+     - 105 s
      - not budgeted
    * - detector_cell (detector)
      - 3
-     - 94 s
-     - 32 s
+     - 98 s
+     - 34 s
      - not budgeted
    * - startup (conveil)
      - 3
-     - 43 s
+     - 41 s
      - 15 s
      - 60 s
    * - detector_park (conveil)
      - 3
-     - 31 s
-     - 11 s
+     - 33 s
+     - 12 s
      - not budgeted
    * - bias_startup (conveil)
      - 6
-     - 31 s
-     - 6 s
+     - 30 s
+     - 7 s
      - 10 s
    * - comparator_cell (comparator)
      - 6
-     - 9 s
+     - 8 s
      - 2 s
      - not budgeted
    * - active_diode_cell (active_diode)
      - 3
      - 1 s
-     - 0 s
+     - under 1 s
      - not budgeted
    * - sequencer_sim (conveil)
      - 1
-     - under 1 s
-     - under 1 s
+     - 1 s
+     - 1 s
      - not budgeted
 
-The benches take 5,316 s, 89 minutes of span, in all. The planted faults
-took 67 s of wall time in the main configuration (the model bench at three
-corners on the faulted copy, and the sequencer bench) and 29 s in the
+The benches take 7,085 s, 118 minutes of span, in all. The planted faults
+took 86 s of wall time in the main configuration (the model bench at three
+corners on the faulted copy, and the sequencer bench) and 35 s in the
 detector's. The whole ``.ci/run``, with its package installs, netlists,
-layouts, DRC, LVS, extraction and tests, took 17 min 55 s of wall time and
-89 CPU minutes (5,308 s user, 51 s system, by ``/usr/bin/time``), within the
-30 min aim and the 150 CPU minute budget. The longest run, the test-mode
-bench at ss_cold and a 5.0 V store (591 s), sets the wall time of the main
-configuration's spec check (906 s).
+layouts, DRC, LVS, extraction and tests, took 18 min 9 s of wall time and
+126 CPU minutes (7,507 s user, 57 s system, by ``/usr/bin/time``), within
+the 30 min aim and the 150 CPU minute budget. The longest run is the
+standby bench at ff_hot with its nine stops (552 s), and the main
+configuration's spec check took 887 s of wall time.
 
-Test mode and detector_delay exceed their planned budget per run. The
-test-mode runs lost XSPICE's raised trtol (design notes, section 4, item 7),
-which made them about three times slower, and their pacing source now
-breaks the clocked part into steps of about 100 ns (item 10). The
-detector_delay runs simulate the extracted detector with about 3 pF of
-wiring and device capacitance. Both stay inside the whole budget.
+The standby bench exceeds its planned budget per run, because it runs nine
+stops where the plan counted three. The test-mode runs took 34 s at most
+where the previous CI run took 591 s, and the detector_delay runs 46 s
+where they took 77 s, once the detector's diodes had rs_int=0 (section 8,
+W1). The weak-vibration bench is new and was not in the plan's budget.
 
 3 Review of the First Cut
 =========================
