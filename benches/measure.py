@@ -280,10 +280,14 @@ def intermittent(wave, stop_at, restart_at, supply, settle, voc):
 
 
 def finished(wave, end, what):
-    """A run whose data stops short of its end time was cut by the simulator."""
+    """A run whose data stops short of its end time was cut by the simulator,
+    and one that runs past it was given another end than the post step."""
     last = wave["time"][-1]
     if last < end * (1 - 1e-6):
         raise MeasureError(f"{what}: the run ends at {last:.6g} s, short of its {end:g} s")
+    if last > end * (1 + 1e-6):
+        raise MeasureError(f"{what}: the run ends at {last:.6g} s, past the {end:g} s "
+                           "that the post step reads")
 
 
 def store_draw(wave, start, stop, returned_limit, what):
@@ -293,7 +297,10 @@ def store_draw(wave, start, stop, returned_limit, what):
     returned = mean(time, column(wave, "i(vmsto)"), start, stop)
     if returned > returned_limit:
         raise MeasureError(f"{what}: {1e9 * returned:.3g} nA flows back into the store")
-    return mean(time, column(wave, "i(vmctl)") - column(wave, "i(vmsto)"), start, stop)
+    drawn = mean(time, column(wave, "i(vmctl)") - column(wave, "i(vmsto)"), start, stop)
+    if drawn < -returned_limit:
+        raise MeasureError(f"{what}: {-1e9 * drawn:.3g} nA flows back into the store through VCTL")
+    return drawn
 
 
 def stop_instant(wave):

@@ -296,6 +296,23 @@ def test_standby_run_ending_early_fails():
         measure.standby(waves, 0.1, 3.3, STOP_END)
 
 
+def test_standby_run_past_its_end_fails():
+    waves = {"phase0": standby_wave(10.0, end=STOP_END + 0.2)}
+    with pytest.raises(measure.MeasureError, match="past the"):
+        measure.standby(waves, 0.1, 3.3, STOP_END)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_standby_current_returned_through_vctl_voids_the_run(order):
+    returned = standby_wave(10.0)
+    returned["i(vmctl)"] = np.where(returned["time"] < 0.4, 1.5e-6, -5e-9)
+    returned["i(vmsto)"] = np.zeros_like(returned["time"])
+    cases = [("phase0", standby_wave(10.0)), ("phase60", returned)]
+    waves = dict(cases if order == 0 else cases[::-1])
+    with pytest.raises(measure.MeasureError, match="stop phase60: 5 nA flows back into the store through VCTL"):
+        measure.standby(waves, 0.1, 3.3, STOP_END)
+
+
 @pytest.mark.parametrize("fall", [2.0, 0.05])
 def test_standby_enable_never_falling_after_the_stop_fails(fall):
     with pytest.raises(measure.MeasureError, match="EN never falls after the stop"):
