@@ -139,8 +139,10 @@ def write_step_configs(bench, settings):
             (ROOT / copy).write_text(stepped_deck(source, step, tighten))
         except StudyError as error:
             raise StudyError(f"{deck}: {error}")
-        config = re.sub(rf'^(\s*deck\s*=\s*)"{re.escape(deck)}"', rf'\g<1>"{copy}"', text,
-                        flags=re.MULTILINE)
+        config, count = re.subn(rf'^(\s*deck\s*=\s*)"{re.escape(deck)}"', rf'\g<1>"{copy}"',
+                                text, flags=re.MULTILINE)
+        if count != 1:
+            raise StudyError(f"{CONFIG} names the deck {deck} {count} times, not once")
         (ROOT / STUDY / f"{name}.{bench}.toml").write_text(config)
     return deck
 
@@ -168,8 +170,10 @@ def write_configs(benches, keep=()):
                 (ROOT / copy).write_text(finer_deck((ROOT / deck).read_text()))
             except StudyError as error:
                 raise StudyError(f"{deck}: {error}")
-        fine_text = re.sub(rf'^(\s*deck\s*=\s*)"{re.escape(deck)}"', rf'\g<1>"{copy}"',
-                           fine_text, flags=re.MULTILINE)
+        fine_text, count = re.subn(rf'^(\s*deck\s*=\s*)"{re.escape(deck)}"', rf'\g<1>"{copy}"',
+                                   fine_text, flags=re.MULTILINE)
+        if count != 1:
+            raise StudyError(f"{CONFIG} names the deck {deck} {count} times, not once")
     # one pair of configurations a bench, so that studies of other benches can run beside it
     for name in decks:
         (ROOT / STUDY / f"base.{name}.toml").write_text(text)
