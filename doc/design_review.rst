@@ -250,7 +250,10 @@ layouts, DRC, LVS, extraction and tests, took 18 min 9 s of wall time and
 126 CPU minutes (7,507 s user, 57 s system, by ``/usr/bin/time``), within
 the 30 min aim and the 150 CPU minute budget. The longest run is the
 standby bench at ff_hot with its nine stops (552 s), and the main
-configuration's spec check took 887 s of wall time.
+configuration's spec check took 887 s of wall time. A second CI run at the
+commit "Step study: a configuration that does not name the bench's deck
+exactly once stops the study" gave the same figures in 15 min 38 s of wall
+time and 108 CPU minutes (6,456 s user, 49 s system).
 
 The standby bench exceeds its planned budget per run, because it runs nine
 stops where the plan counted three. The test-mode runs took 34 s at most

@@ -37,9 +37,9 @@ mode and the open items.
 
 The figures below come from one CI run (`.ci/run` on a clean clone,
 2026-12-23, at the commit "Intermittent restart paced at 10 us, step study
-and step table of this revision"; the commits after it change documents,
-plots and the reasons in the pending list), which runs `signoff run` on
-every configuration. The comparator, the active diode and the detector are
+and step table of this revision"), which runs `signoff run` on every
+configuration. A second CI run, after the store-draw check also voided a
+current returned through VCTL, gave the same figures. The comparator, the active diode and the detector are
 simulated from their extracted layouts (capacitance only, the detector's
 pd2nw diodes with rs_int=0), and the NVC, the bias and the level shifters
 from their schematics with estimated wire loads. signoff labels such mixed
