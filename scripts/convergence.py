@@ -124,6 +124,15 @@ def spice_number(value):
     return float(match.group(1)) * SUFFIXES[match.group(2).lower()]
 
 
+def point_at(text, deck, copy):
+    """The configuration with its one reference to deck moved to copy."""
+    moved, count = re.subn(rf'^(\s*deck\s*=\s*)"{re.escape(deck)}"', rf'\g<1>"{copy}"', text,
+                           flags=re.MULTILINE)
+    if count != 1:
+        raise StudyError(f"{CONFIG} names the deck {deck} {count} times, not once")
+    return moved
+
+
 def write_step_configs(bench, settings):
     """One configuration a setting, equal to the project's but for the bench's deck."""
     text = (ROOT / CONFIG).read_text()
@@ -139,10 +148,7 @@ def write_step_configs(bench, settings):
             (ROOT / copy).write_text(stepped_deck(source, step, tighten))
         except StudyError as error:
             raise StudyError(f"{deck}: {error}")
-        config, count = re.subn(rf'^(\s*deck\s*=\s*)"{re.escape(deck)}"', rf'\g<1>"{copy}"',
-                                text, flags=re.MULTILINE)
-        if count != 1:
-            raise StudyError(f"{CONFIG} names the deck {deck} {count} times, not once")
+        config = point_at(text, deck, copy)
         (ROOT / STUDY / f"{name}.{bench}.toml").write_text(config)
     return deck
 
@@ -170,10 +176,7 @@ def write_configs(benches, keep=()):
                 (ROOT / copy).write_text(finer_deck((ROOT / deck).read_text()))
             except StudyError as error:
                 raise StudyError(f"{deck}: {error}")
-        fine_text, count = re.subn(rf'^(\s*deck\s*=\s*)"{re.escape(deck)}"', rf'\g<1>"{copy}"',
-                                   fine_text, flags=re.MULTILINE)
-        if count != 1:
-            raise StudyError(f"{CONFIG} names the deck {deck} {count} times, not once")
+        fine_text = point_at(fine_text, deck, copy)
     # one pair of configurations a bench, so that studies of other benches can run beside it
     for name in decks:
         (ROOT / STUDY / f"base.{name}.toml").write_text(text)
