@@ -13,7 +13,7 @@
 * Block and loads
 * ------------------------------------------------------------------------------
 
-xdiode vfwr vsto vctl 0 cmp en vbulk active_diode
+xdiode vfwr vsto vctl 0 cmp en vbulk 0 active_diode
 
 * comparator wells and bulk-selected devices on vbulk
 cbulk  vbulk 0 1p

@@ -9,9 +9,12 @@
 * ------------------------------------------------------------------------------
 
 * Each electrode is a half-wave rectified 80 Hz sine peaking 0.1 V above the
-* store, in antiphase with the other, stopped with PZT_P held at its peak.
+* store, in antiphase with the other, stopped with PZT_P held at its peak. The
+* first half-cycle peaks 0.5 V above the store, as a restart does before the
+* pass device conducts, so that the wake enables the detector.
 .param frequency = 80
 .param peak      = {vdd + 0.1}
+.param vwake     = {vdd + 0.5}
 .param tstop     = {20.25 / frequency}
 .param tend      = {tstop + 2.2}
 .csparam vdd   = {vdd}
@@ -21,7 +24,7 @@
 * The electrode, VFWR and VBULK drives are Norton sources (1 kOhm). A voltage
 * source in series with a peak diode fails ngspice's branch-current check,
 * because the diode model resolves its current only in steps of about a microamp.
-bsourcep 0 pzt_p i = (time < tstop ? max(0, peak * sin(6.283185307 * frequency * time)) : peak) / 1k
+bsourcep 0 pzt_p i = (time < tstop ? max(0, (time < 0.5 / frequency ? vwake : peak) * sin(6.283185307 * frequency * time)) : peak) / 1k
 rsourcep pzt_p 0 1k
 bsourcen 0 pzt_n i = (time < tstop ? max(0, -peak * sin(6.283185307 * frequency * time)) : 0) / 1k
 rsourcen pzt_n 0 1k
@@ -48,13 +51,15 @@ rforce     force     0 10k
 * Detector and its loads
 * ------------------------------------------------------------------------------
 
-xdet  pzt_p pzt_n vfwr vsto vbulk vctl 0 idis discharge force en 0 detector
+xdet  pzt_p pzt_n vfwr vbulk vctl 0 idis discharge force en 0 wake detector
 
 * reference at the bias block's nominal output
 iidis vctl idis 1n
 
 * enable inputs of comparator, active diode and bias, level_down, wiring
 cen en 0 30f
+* active diode gate-drive input on the wake output
+cwake wake 0 10f
 
 * ngspice's default gmin puts 1 pS across every junction, comparable to the
 * 35 pA sink, so it is lowered to 1 fS.

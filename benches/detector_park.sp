@@ -56,7 +56,7 @@ rforce     forcein force 10k
 * Detector, bias and their loads
 * ------------------------------------------------------------------------------
 
-xdet  pzt_p pzt_n vfwr vsto vbulk vctl 0 idis discharge force en 0 detector
+xdet  pzt_p pzt_n vfwr vbulk vctl 0 idis discharge force en 0 wake detector
 xbias vctl 0 en ibias idis bias
 
 * comparator bias input stand-in, a diode-connected NMOS
@@ -65,6 +65,8 @@ xload ibias ibias 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=4 W=2 nf=1
 
 * enable inputs of comparator, active diode and bias, level_down, wiring
 cen en 0 30f
+* active diode gate-drive input on the wake output
+cwake wake 0 10f
 
 * picoamp nodes, so ngspice's 1 pS gmin is lowered to 1 fS
 .options gmin=1e-15 xmu=0.45

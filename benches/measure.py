@@ -330,6 +330,9 @@ def standby(waves, span, supply, end, returned_limit=1e-12):
             raise MeasureError(f"{what}: EN falls at {falls[0]:.4g} s, inside the window")
         if np.any(enable[time >= end - span] > 0.5 * supply):
             raise MeasureError(f"{what}: EN is high again inside the window")
+        rises = crossings(time, enable, 0.5 * supply, True, falls[0])
+        if rises:
+            raise MeasureError(f"{what}: EN rises again at {rises[0]:.4g} s after falling")
         draw = 1e9 * store_draw(wave, end - span, end, returned_limit, what)
         figures[f"istore_{name}_na"] = draw
         figures[f"t_disable_{name}_ms"] = 1e3 * (falls[0] - stop)
@@ -465,7 +468,7 @@ def startup(wave, target, supply, floor=0.25):
 
 # stop cases of the standby deck
 STOP_CASES = ["phase0", "phase60", "phase120", "phase180", "phase240", "phase300",
-              "rest0v6", "rest1v5", "rest2v5"]
+              "rest0v6", "rest1v5", "rest2v5", "turnon"]
 
 
 def run_end(args):

@@ -38,8 +38,9 @@ def parked(wave, supply):
         raise MeasureError("EN did not follow force")
 
     mean_draw = averaged(time, draw)
-    low_before = np.interp(time - SPAN, time, enable) < half
-    low = (time >= SPAN) & (time < LOW_END) & (enable < half) & low_before
+    high_at = np.concatenate(([-np.inf], time[enable >= half]))
+    last_high = high_at[np.searchsorted(high_at, time, side="right") - 1]
+    low = (time >= SPAN) & (time < LOW_END) & (time - last_high > SPAN)
     if not np.any(low):
         raise MeasureError("EN was never low before force")
     worst_low = float(np.max(mean_draw[low]))

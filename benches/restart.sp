@@ -11,7 +11,7 @@
 .include $ROOT/spice/conveil.spice
 .include $ROOT/benches/fixtures.spice
 
-xdut pzt_p pzt_n store store 0 vddt tm_discharge tm_force tm_hold_off tm_en tm_cmp conveil
+xdut pzt_p pzt_n stopin store 0 vddt tm_discharge tm_force tm_hold_off tm_en tm_cmp conveil
 
 * The stop falls at the end of a positive half-cycle, so PZT_P rests at the
 * store voltage with its peak node high. The restart comes 1.1 s later, after
@@ -30,6 +30,10 @@ xdut pzt_p pzt_n store store 0 vddt tm_discharge tm_force tm_hold_off tm_en tm_c
 
 venvelope envelope 0 pwl(0 1 {tstop} 1 {tstop + 100u} 0 {trestart} 0 {trestart + 100u} 1)
 xpiezo    pzt_p pzt_n envelope piezo voc={2 * vdd}
+
+* The pass device's current leaves the VSTO pin through a zero-volt ammeter,
+* which marks its first conduction.
+vpass stopin store 0
 
 * store: the 47 uF with its 50 mohm ESR, Kelvin-tied, load off while stopped
 cstore    store esr    47u
@@ -51,11 +55,16 @@ ccmp       tm_cmp       0 1p
 * The trapezoidal method rings on the floating piezo, so it is damped.
 .options gmin=1e-15 xmu=0.45
 
+* From the restart on, breakpoints every 10 us (the step at which the harvest
+* is shown converged), so that the wake and the first conduction are resolved.
+vpace pace 0 pulse(0 1 {trestart} 10u 10u 10u 40u)
+rpace pace 0 1k
+
 * ------------------------------------------------------------------------------
 * Peak and time above the gate rating after the restart
 * ------------------------------------------------------------------------------
 
-.save v(pzt_p) v(pzt_n) v(store) v(xdut.en)
+.save v(pzt_p) v(pzt_n) v(store) v(xdut.en) v(xdut.vfwr) v(xdut.wake) i(vpass)
 
 .control
 tran 2u $&tend 0 50u
@@ -70,7 +79,13 @@ meas tran vstore    find v(store) at=$&trestart
 meas tran vpeak     max vpzt from=$&trestart to=$&tend
 meas tran tover     integ over from=$&trestart to=$&tend
 meas tran t_en_rise when v(xdut.en)=$&half rise=1 from=$&trestart
+meas tran t_wake    when v(xdut.wake)=$&half rise=1 from=$&trestart
+meas tran t_cond    when i(vpass)=20u rise=1 from=$&trestart
+let wake_over = v(xdut.vfwr) - v(store)
+meas tran wake_max  max wake_over from=$&trestart to=t_cond
 let restart_en_us = (t_en_rise - trestart) * 1e6
+let wake_point_mv = wake_max * 1000
+let wake_delay_us = (t_cond - t_wake) * 1e6
 let t_over_ms     = tover * 1000
 echo "en_before = $&en_before"
 echo "vstore = $&vstore"
@@ -80,6 +95,8 @@ if en_before > half
 else
   echo "vpzt_restart_v = $&vpeak"
   echo "t_over_ms = $&t_over_ms"
+  echo "wake_point_mv = $&wake_point_mv"
+  echo "wake_delay_us = $&wake_delay_us"
 end
 .endc
 

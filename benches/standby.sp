@@ -17,13 +17,18 @@ xdut pzt_p pzt_n vsto vctl 0 vddt tm_discharge tm_force tm_hold_off tm_en tm_cmp
 * A stop case is either a phase of the source current (degrees) or, where
 * level is set, the point of the falling half-cycle at which PZT_P rests at
 * that level. There the piezo voltage is vclamp - voc (1 + cos(phase)),
-* between phase pi and 3 pi / 2. The envelope ramp is centred on the stop, so
+* between phase pi and 3 pi / 2. With rising set, PZT_P rests the amount
+* above over the store on its rising half-cycle, where the piezo voltage is
+* voc (1 - cos(phase)) - vclamp. The envelope ramp is centred on the stop, so
 * the electrode rests where the formula puts it.
 .param degrees = 180
 .param level   = 0
+.param rising  = 0
+.param above   = 0.15
 .param vclamp  = {vdd + 0.05}
 .param voc     = {2 * vdd}
-.param phase   = {level > 0 ? 6.283185307 - acos((vclamp - level) / voc - 1)
+.param phase   = {rising > 0 ? acos(1 - (vdd + above + vclamp) / voc)
++                 : level > 0 ? 6.283185307 - acos((vclamp - level) / voc - 1)
 +                 : degrees * 3.141592654 / 180}
 .param tstop   = {(4 + phase / 6.283185307) / 80}
 
@@ -59,7 +64,7 @@ ccmp       tm_cmp       0 1p
 .options xmu=0.3
 
 * ------------------------------------------------------------------------------
-* Six phases and three rest levels, figures from the post step
+* Six phases, three rest levels and a turn-on stop, figures from the post step
 * ------------------------------------------------------------------------------
 
 .save v(envelope) v(pzt_p) v(pzt_n) i(vmsto) i(vmctl) v(xdut.en)
@@ -122,6 +127,15 @@ alterparam level = 2.5
 reset
 tran 2u 1.7 0 50u
 wrdata standby_rest2v5.dat v(envelope) v(pzt_p) v(pzt_n) i(vmsto) i(vmctl) v(xdut.en)
+destroy all
+
+* PZT_P stopped on its rise 0.15 V above the store, just short of the
+* comparator's turn-on point
+alterparam level = 0
+alterparam rising = 1
+reset
+tran 2u 1.7 0 50u
+wrdata standby_turnon.dat v(envelope) v(pzt_p) v(pzt_n) i(vmsto) i(vmctl) v(xdut.en)
 .endc
 
 .end

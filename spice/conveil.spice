@@ -6,11 +6,11 @@
 
 * rectifier path
 xnvc   pzt_p pzt_n vfwr vss                                  nvc
-xdiode vfwr vsto vctl vss cmp en vbulk                       active_diode
+xdiode vfwr vsto vctl vss cmp en vbulk wake                     active_diode
 xcmp   vfwr vctl cmp vctl vss en ibias vbulk                 comparator
 
 * gating
-xdet   pzt_p pzt_n vfwr vsto vbulk vctl vss idis discharge force en hold_off detector
+xdet   pzt_p pzt_n vfwr vbulk vctl vss idis discharge force en hold_off wake detector
 xbias  vctl vss en ibias idis                                bias
 
 * test access
@@ -25,5 +25,6 @@ cw_vfwr vfwr  vss 200f
 cw_en   en    vss 30f
 cw_cmp  cmp   vss 20f
 cw_bulk vbulk vss 50f
+cw_wake wake  vss 10f
 
 .ends conveil

@@ -324,6 +324,17 @@ def test_standby_enable_falling_inside_the_window_fails():
         measure.standby({"phase0": standby_wave(10.0, fall=0.95)}, 0.1, 3.3, STOP_END)
 
 
+@pytest.mark.parametrize("order", [0, 1])
+def test_standby_enable_rising_again_before_the_window_fails(order):
+    again = standby_wave(10.0)
+    time = again["time"]
+    again["v(xdut.en)"] = np.where((time > 0.5) & (time < 0.6), 3.3, again["v(xdut.en)"])
+    cases = [("phase0", standby_wave(10.0)), ("turnon", again)]
+    waves = dict(cases if order == 0 else cases[::-1])
+    with pytest.raises(measure.MeasureError, match="stop turnon: EN rises again at 0.5"):
+        measure.standby(waves, 0.1, 3.3, STOP_END)
+
+
 def test_standby_enable_rising_again_fails():
     wave = standby_wave(10.0)
     wave["v(xdut.en)"] = np.where(wave["time"] > 0.85, 3.3, wave["v(xdut.en)"])

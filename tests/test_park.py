@@ -41,6 +41,14 @@ def test_static_draw_with_en_low():
     assert figures["ipark_na"] == pytest.approx(400, rel=0.01)
 
 
+def test_wake_pulse_with_en_low_is_not_an_en_low_draw():
+    # a wake raises EN for 5 ms and the block draws 150 nA meanwhile
+    wave = bench_wave(low_steps=[(0.05, 0.10, 2e-9), (0.110, 0.115, 150e-9)])
+    wave["v(en)"] = np.where((wave["time"] >= 0.110) & (wave["time"] < 0.115), SUPPLY, wave["v(en)"])
+    figures = park.parked(wave, SUPPLY)
+    assert figures["ilow_na"] == pytest.approx(2, rel=0.01)
+
+
 def test_excess_above_the_forced_level():
     figures = park.parked(bench_wave(high_steps=[(0.45, 0.50, 7e-9)]), SUPPLY)
     assert figures["ihigh_na"] == pytest.approx(7, rel=0.01)

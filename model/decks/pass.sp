@@ -16,7 +16,7 @@
 * Block and loads
 * ------------------------------------------------------------------------------
 
-xdiode vfwr vsto vctl 0 cmp en vbulk active_diode
+xdiode vfwr vsto vctl 0 cmp en vbulk 0 active_diode
 cbulk  vbulk 0 1p
 cfwr   vfwr  0 200f
 
