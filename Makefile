@@ -20,12 +20,17 @@ all: netlists rtl layouts extracted
 # Leaf netlists from xschem
 # ------------------------------------------------------------------------------
 # xschem comments out the top level's .subckt lines, so they are restored here.
+# The project's own symbols (node_channel) sit beside the schematics, so
+# xschem/ is added to the symbol search path.
 
 netlists: $(NETLISTS)
 
+$(BUILD)/xschem/detector.spice: xschem/node_channel.sch xschem/node_channel.sym
+
 $(BUILD)/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(abspath xschem)' \
 	    -o $(abspath $(@D)) -N $*.raw.spice $< > $(@D)/$*.log 2>&1
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
 	    $(@D)/$*.raw.spice > $@

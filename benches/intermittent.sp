@@ -52,6 +52,12 @@ ccmp       tm_cmp       0 1p
 * resting electrode, so it is damped towards backward Euler.
 .options xmu=0.45
 
+* The detector's latches and picoamp nodes stopped gmin and source stepping
+* at the default iteration limits on the extracted netlist, and ngspice then
+* starts from a transient operating point that ignores the store's initial
+* voltage. The limits are raised so that the operating point converges.
+.options itl1=1000 itl6=1000
+
 * The restart is paced at the harvest bench's 10 us step by breakpoints every
 * 10 us. At the 50 us maximum step one step spanned the comparator's turn-off
 * at ff_hot and the lock-out latch fell with it, which voided the run.

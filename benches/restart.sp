@@ -55,6 +55,12 @@ ccmp       tm_cmp       0 1p
 * The trapezoidal method rings on the floating piezo, so it is damped.
 .options gmin=1e-15 xmu=0.45
 
+* The detector's latches and picoamp nodes stopped gmin and source stepping
+* at the default iteration limits on the extracted netlist, and ngspice then
+* starts from a transient operating point that ignores the store's initial
+* voltage. The limits are raised so that the operating point converges.
+.options itl1=1000 itl6=1000
+
 * From the restart on, breakpoints every 10 us (the step at which the harvest
 * is shown converged), so that the wake and the first conduction are resolved.
 vpace pace 0 pulse(0 1 {trestart} 10u 10u 10u 40u)

@@ -98,6 +98,12 @@ xbufhold hold_off_logic 0 0 vddt vddt tm_hold_off  sky130_fd_sc_hd__buf_2
 * not tried with the tester drive.
 .options xmu=0.45
 
+* The detector's latches and picoamp nodes stopped gmin and source stepping
+* at the default iteration limits on the extracted netlist, and ngspice then
+* starts from a transient operating point that ignores the store's initial
+* voltage. The limits are raised so that the operating point converges.
+.options itl1=1000 itl6=1000
+
 .save v(tm_discharge) v(tm_force) v(tm_hold_off) v(vddt) v(store) v(xdut.en) v(pass) v(done)
 
 .control

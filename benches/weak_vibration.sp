@@ -62,6 +62,14 @@ ccmp       tm_cmp       0 1p
 .options gmin=1e-15
 .options xmu=0.3
 
+* The detector's latches and picoamp nodes can stop gmin and source stepping
+* on the extracted netlist, and ngspice then starts from a transient
+* operating point. The limits are raised as in the other whole-block decks.
+* At ss_cold the operating point still falls back to a transient one here,
+* which is harmless because the store is fed from its source and the
+* vibration lead-in sets every latch before the stop.
+.options itl1=1000 itl6=1000
+
 * ------------------------------------------------------------------------------
 * Weak vibration, figures from the post step
 * ------------------------------------------------------------------------------

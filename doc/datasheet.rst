@@ -168,28 +168,45 @@ to the higher of VFWR and VSTO.
 4.2 Gating
 ----------
 
-Each electrode charges its own peak node through a diode onto 7 pF. While EN
-is high each node is discharged by a sink of about 35 pA from the bias, and a
-node that falls below its threshold is pulled to VSS by its own first stage.
-EN is asserted while both peak nodes are high, so a stop at a voltage peak,
-which holds one electrode at the store for minutes, still disables the block
-through the other node. The disable delay is set by the 7 pF, the node's
-swing and the sink.
+Each electrode charges its own peak node through a diode and an 11 kohm
+well resistor onto 7 pF. While EN is high each node is discharged by a sink
+of about 35 pA from the bias and is compared with VCTL/2 by a nanoamp pair
+whose tail and second stage come from the bias, so a node held at any level
+draws at most those few nanoamps. EN is asserted while both peak nodes are
+above half the store, so a stop at a voltage peak, which holds one electrode
+at the store for minutes, still disables the block through the other node.
+A vibration whose peak node stays below half the store lets EN fall as a
+stop does. The disable delay is set by the 7 pF, the node's swing from the
+electrode peak less a diode drop down to VSTO/2, and the sink.
 
-A third node, the hold node, is charged whenever VFWR exceeds VSTO by a
-threshold voltage, which is passive conduction. It holds EN high for about
-25 ms, so the first passive conduction after a restart enables the active
-path within the bias start-up time. An undervoltage lock-out keeps EN low
-until the store is above the comparator's own minimum supply.
+While EN is low the bias, both pairs and the reference divider are off, and
+the peak nodes are clamped to VSS, so no stage compares a moving level. The
+one sense path that runs is the wake, a comparison of VFWR with VCTL without
+bias: a PMOS with its source on VFWR shares the gate of a leakage-fed
+reference PMOS on VCTL, and a mirrored copy of that leakage, 400 times
+larger, holds the wake node low. The wake sets the hold node when VFWR rises
+0.2 to 0.4 V above the store, before the pass device would conduct as a
+diode (section 9), and never while VFWR is at or below the store. The hold
+node raises EN through bias-free CMOS, keeps it for about 20 ms while the
+peak nodes charge, and is set again by every conduction while EN is high.
+An undervoltage lock-out keeps EN low until the store is above the
+comparator's own minimum supply.
 
-4.3 Disabled and start-up
--------------------------
+4.3 Restart and start-up
+------------------------
+
+When the hold node is set, the detector's wake output turns the pass gate
+on through the gate drive, without bias, for about 100 us, until the bias
+and the comparator have settled. The pass device therefore conducts from
+the first half-cycle of a restart at 0.3 to 0.4 V above the store, and the
+comparator takes over milliseconds before the current reverses.
 
 While EN is low the gate switch holds the pass gate at VSTO, so the pass PMOS
 conducts as a diode once VFWR exceeds VSTO by its threshold. Without bias
 current every stage of the comparator and gate drive rests in the pass-off
 state, so the unbiased rectifier is passive and never conducts both ways. An
-empty store charges through this path until the lock-out releases.
+empty store charges through this path until the lock-out releases, and the
+first wake after that enables the active path.
 
 4.4 Test mode
 -------------
@@ -274,13 +291,15 @@ below, with and without gating: 2 s of vibration with the 15.6 kohm load,
 2 s of weak vibration at half the store's open-circuit peak, which never
 reaches the store, 6 s stopped and 2 s of vibration again. The load is off
 while the source is weak or stopped. The parameters are those that the model
-bench extracts at tt. The weak stretch keeps EN high in both cases, so it
-costs the control current (0.46 uC over 2 s). Once the source stops, the
-gated block disables after the disable delay and loses 0.023 uC in the
-remaining 6 s, against 1.37 uC without gating. The charge harvested over the
-two vibration stretches is 840 uC with gating and 841 uC without, because
-the gated block starts each restart passive until EN rises (``make records``
-on 2026-12-23, model parameters from the model bench at tt).
+bench extracts at tt. The weak source leaves its peak nodes near 1.1 V,
+below k VSTO (1.6 V), so the gated block disables 0.25 s into the weak
+stretch, as after a stop, and loses 0.065 uC over the weak stretch and
+0.0002 uC over the stop, against 0.51 uC and 1.52 uC without gating. The
+stopped source never lifts VFWR above the store, so EN stays low until the
+vibration returns and its first peak wakes the block. The charge harvested
+over the two vibration stretches is 841 uC with gating and 842 uC without,
+because the gated block starts each restart passive until EN rises (model
+parameters from the model bench at tt on the detector schematic).
 
 .. image:: img/records.png
 
@@ -290,16 +309,19 @@ on 2026-12-23, model parameters from the model bench at tt).
 The Python model (``model/``) integrates the piezo source with Cp, the NVC
 and pass resistances, the comparator's turn-on point, turn-off point, delay
 and untrimmed offset, reverse conduction after a late turn-off, the control
-current drawn while EN is high, and the detector's peak nodes, threshold,
-sink and standby draw. Each equation cites the section of the architecture
+current drawn while EN is high, and the detector's peak nodes with their
+store-referenced threshold k VSTO, sink and standby draw, the wake point and
+the hold node. Each equation cites the section of the architecture
 or of the source papers that it comes from.
 
 Every parameter is extracted at the run's own corner by the model bench,
 from small decks of the blocks as they are simulated in the sign-off runs
 (the drawn blocks from their extracted layouts): the pass resistance and the
 NVC switches with the piezo's mean current forced through them, the
-comparator on the conduction ramp, the control current of the enabled block
-and the detector's sink and threshold. The untrimmed offset is 3 sigma of
+comparator on the conduction ramp, the control current of the enabled block,
+the detector's sink and threshold with the peak nodes pulled down at tens of
+millivolts per millisecond, and the wake point and hold time with VFWR
+lifted slowly above the store. The untrimmed offset is 3 sigma of
 six fixed-seed mismatch samples of the comparator's turn-off point, taken at
 the run's corner, so at tt it is the tt spread. Comparator noise is an
 estimate from ``.noise`` at the balance point of the first stage, referred
@@ -309,7 +331,7 @@ devices are silent in transient, so noise is not in the efficiency.
 The same run simulates the transistor harvest at the corner's store voltage
 and compares the two efficiencies. The model leaves out the NVC crossing
 losses, the charge of the VFWR capacitance, the insulation loss of the piezo
-element, the hold node and the lock-out. The figures of the model bench in
+element and the lock-out. The figures of the model bench in
 the CI run are listed below.
 
 .. include:: model_results.rst
@@ -404,25 +426,20 @@ the CI run of section 5.
 9 Restart Exposure at a 5.0 V Store
 ===================================
 
-When vibration restarts after a full disable at a 5.0 V store, the first
-half-cycle conducts through the pass PMOS as a diode until EN and the
-comparator are up, so the electrodes rise above the store by the passive
-drop. The restart bench runs four restart phases at each corner after a stop
-that leaves PZT_P at the store. The worst peak and the time above the 5.5 V
-gate rating in one restart are given in section 5 (rows restart_overstress
-and restart_overstress_time). In the CI run the peak exceeds 5.5 V at restart
-phases 0 and 90 at tt and ss_cold (5.76 to 6.11 V) and at phase 90 at
-ff_hot (5.53 V); phase 0 at ff_hot peaks at 5.49 V and the other runs at
-5.11 to 5.36 V. The time above the rating is at most 0.106 ms a restart at
-tt, 0.237 ms at ss_cold and 0.012 ms at ff_hot.
+Until the pass device conducts after a restart, the electrode difference
+equals VFWR, which at a 5.0 V store rises 4.4 to 5.0 V/ms near the store,
+so the 5.5 V rating of the g5v0d10v5 gates is crossed 0.5 V above VSTO. A
+passive conduction would lift the electrodes to about 6.1 V. The wake sets
+the hold node and turns the pass gate on, without bias, before VFWR is
+0.4 V above the store, so the first half-cycle of every restart is active.
 
-This row is not met. A junction clamp from VFWR to the store, capacitive
-kicks of the hold node and a wider replica device were tried without
-bringing the peak below 5.5 V (design notes, section 2). With one restart a
-minute (525,600 restarts a year), the time above the rating adds up to
-about 56 s a year at tt and 125 s a year at the worst corner and phase. The
-power team must judge this exposure of the g5v0d10v5 gates against its
-reliability rules before the block is used with a store near 5.0 V.
+The restart bench restarts the source at eight phases at each corner, after
+a stop that leaves PZT_P at the store and a full disable. It prints the peak
+electrode voltage, the time above 5.5 V, the wake point (VFWR - VSTO when the
+pass device first conducts) and the time from the wake output to the
+conduction. In the CI run of section 5 the peak is {R9PEAK}, the wake point
+{R9WAKE} and the time above the rating is zero in every restart. The wake
+output turns the pass on within {R9DELAY}, a few gate delays.
 
 10 Layout
 =========

@@ -719,7 +719,7 @@ item 4).
 The landed design with its drawn core, model and sequencer was reviewed
 again by running its own netlists outside the project. The findings, their
 fixes and the runs that show them are listed below. The detector's second
-revision, which is still to come, carries W5 to W7.
+revision carries W5 to W7, and section 9 gives their state.
 
 .. list-table::
    :header-rows: 1
@@ -782,22 +782,20 @@ revision, which is still to come, carries W5 to W7.
        pending list with its limit.
      - weak_vibration at every corner (pending)
    * - W5
-     - The detector's unbiased state holds the parked-node, restart and
+     - The detector's unbiased state held the parked-node, restart and
        weak-vibration rows open.
      - high
-     - Open, for the detector's second revision.
-     - detector_park, restart, weak_vibration (pending)
+     - Closed by the detector's second revision (section 9).
+     - detector_park, restart, weak_vibration
    * - W6
      - The leaf schematics are netlists drawn as grids.
      - medium
-     - Open, for the detector's second revision, which draws the node
-       channel once as its own subcell.
+     - Closed for the detector and the active diode (section 9).
      - the schematics as opened in xschem
    * - W7
      - The drawn detector is about four times larger than its content.
      - medium
-     - Open, for the detector's second revision, at no more than
-       30,000 um2.
+     - Closed by the redrawn detector (section 9).
      - the detector's own configuration
    * - W8
      - The efficiency curve said that it showed the model, and showed
@@ -807,3 +805,88 @@ revision, which is still to come, carries W5 to W7.
        model bench's figure at the corner's own store voltage, and the
        datasheet says so.
      - the plot
+
+9 Review of the Detector's Second Revision
+==========================================
+
+The revision of the detector's state was reviewed by reading, against the
+specification and the figures of the drawn core, before it was built. Its
+findings, the fixes taken and the runs that show them are listed below,
+together with W5 to W7 of section 8, which the revision closes. Every figure
+comes from the CI run of this revision ({CIRUN}) unless a row says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 34 21
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or state
+     - Covered by
+   * - D1
+     - The hold node was clamped with the peak nodes in standby, so the
+       wake could never raise EN.
+     - high
+     - Only the peak nodes are clamped while EN is low. The wake charges a
+       small wake node held low by a mirrored copy of a leakage, 400 times
+       the wake PMOS's own share, and that node sets the hold node through
+       a CMOS stage. The hold node's own pull-down acts only once it is
+       below its threshold. Every restart wakes the block: {D1FIG}.
+     - restart and startup at every corner
+   * - D2
+     - The wake chain was timed against the pass PMOS's threshold, not the
+       5.5 V rating.
+     - high
+     - The wake output drives the pass gate through the gate drive without
+       bias until a bias-timed ready node (about 100 us) hands it to the
+       comparator. The reference leakage device is 16 um wide, so the wake
+       still fires at -40 C. The pass device first conducts at {D2FIG}.
+     - restart at 5.0 V over eight phases, rows restart_overstress,
+       wake_point and wake_to_conduction
+   * - D3
+     - A store-referenced threshold at k = 0.7 broke the 40 ms disable
+       delay.
+     - high
+     - k = 0.5 from a divider of two equal PMOS halves, switched with EN.
+       The model bench reads k = {KFIG}, and the disable delay is {D3FIG}.
+     - detector_delay with its mismatch samples, model
+   * - D4
+     - TM_HOLD_OFF was missing from the plan.
+     - medium
+     - The pin, the port, the third level_up and the sequencer step were
+       already built. The test-mode EN fall reads {D4FIG}.
+     - testmode at every corner
+   * - D5
+     - A vibration between kVSTO plus a diode drop and VSTO keeps EN high
+       with nothing harvested.
+     - medium
+     - Open. The weak_vibration row (open-circuit peaks up to half the
+       store) is met at {D5FIG}. The stretch row at 0.7 and 0.9 of the store
+       reads {D5UP}, since the peak nodes stay above VSTO/2 and the wake
+       retriggers only on conduction. Keeping EN on conduction alone was not
+       tried.
+     - weak_vibration and weak_vibration_upper at every corner
+   * - W5
+     - The detector's unbiased state held the parked-node, restart and
+       weak-vibration rows open.
+     - high
+     - The two states of D1 to D3. Parked node {W5PARK}, restart peak
+       {W5RESTART}, weak vibration {D5FIG}.
+     - detector_park, restart, weak_vibration at every corner
+   * - W6
+     - The leaf schematics were netlists drawn as grids.
+     - medium
+     - The node channel is its own subcell (node_channel), placed twice,
+       and the detector and the active diode are wired with signal flowing
+       from the electrodes to EN and the wake output. The other leaf
+       schematics were not touched in this revision.
+     - xschem/detector.sch and xschem/node_channel.sch as opened in xschem
+   * - W7
+     - The drawn detector was about four times larger than its content.
+     - medium
+     - Redrawn at {AREA} um2, with the node channel drawn once as a Magic
+       subcell and placed twice, mirrored, and its MIM capacitors matched
+       and away from the EN and wake drivers.
+     - the detector's own configuration (area figure, DRC, LVS, pex)

@@ -114,7 +114,7 @@ proc via2 {x0 x1 y} {
 # Placement
 # ------------------------------------------------------------------------------
 # VBULK well: pass array, bulk selector and gate switch abut, so their wells
-# merge. VCTL well: the three gate-drive PMOS. Then the NMOS on VSS taps.
+# merge. VCTL well: the four gate-drive PMOS. Then the NMOS on VSS taps.
 
 set x [place mpass ad_pass 0]
 set x [place mbf   ad_p2   $x]
@@ -124,8 +124,10 @@ set x [place mhold ad_p1   $x]
 set x [place menp  ad_p084 [expr {$x + 3.0}]]
 set x [place mdpe  ad_p4   $x]
 set x [place mdp   ad_p4   $x]
+set x [place mdw   ad_p4   $x]
 
 set x [place mdn   ad_n2   [expr {$x + 2.0}]]
+set x [place mdwn  ad_n2   $x]
 set x [place mdne  ad_n2   $x]
 set x [place menn  ad_n042 $x]
 
@@ -136,10 +138,12 @@ set x [place menn  ad_n042 $x]
 set top1    7.2
 set top2    8.0
 set top3    8.8
+set top4    9.6
 set bottom1 -7.2
 set bottom2 -8.0
 set bottom3 -8.8
 set bottom4 -9.6
+set bottom5 -10.4
 
 # ------------------------------------------------------------------------------
 # Pass array
@@ -209,6 +213,9 @@ track $top3 [pin mhold centre] [pin menn centre]
 foreach device {mhold menp mdne menn} {
     gate $device $top3
 }
+track $top4 [pin mdw centre] [pin mdwn centre]
+gate  mdw $top4
+gate  mdwn $top4
 
 # enb from its inverter below the row to the MDPE gate above
 rect metal3 [expr {$link - 0.3}] [expr {$bottom3 - 0.3}] [expr {$link + 0.3}] [expr {$top2 + 0.3}]
@@ -229,8 +236,8 @@ down mbf drain $bottom1
 down mbs drain $bottom1
 
 # vctl
-track $bottom1 [pin menp ring] [pin mdp ring]
-foreach device {menp mdpe mdp} {
+track $bottom1 [pin menp ring] [pin mdw ring]
+foreach device {menp mdpe mdp mdw} {
     down $device ring $bottom1
 }
 down menp source $bottom1
@@ -238,7 +245,7 @@ down mdpe source $bottom1
 
 # vss
 track $bottom1 [pin mdn ring] [pin menn source]
-foreach device {mdn mdne menn} {
+foreach device {mdn mdwn mdne menn} {
     down $device ring $bottom1
 }
 down mdne source $bottom1
@@ -252,6 +259,7 @@ down  mdpe drain $bottom2
 down  mdp source $bottom2
 track $bottom2 [pin mdn source] [pin mdne drain]
 down  mdn source $bottom2
+down  mdwn source $bottom2
 down  mdne drain $bottom2
 
 # vsto, enb
@@ -263,11 +271,17 @@ down  menp drain $bottom3
 down  menn drain $bottom3
 
 # gate
-track $bottom4 [pin mpass centre] [pin mdn drain]
+track $bottom4 [pin mpass centre] [pin mdwn drain]
 stub  [pin mpass centre] [expr {-$pass_half - 0.3}] $bottom4
 down  mhold drain $bottom4
-down  mdp drain $bottom4
+down  mdw drain $bottom4
 down  mdn drain $bottom4
+down  mdwn drain $bottom4
+
+# dw
+track $bottom5 [pin mdp drain] [pin mdw source]
+down  mdp drain $bottom5
+down  mdw source $bottom5
 
 # ------------------------------------------------------------------------------
 # Ports
@@ -285,6 +299,7 @@ port vctl  metal2 [pin mdpe centre] $bottom1
 port vss   metal2 [pin mdne centre] $bottom1
 port cmp   metal2 [expr {([pin mdp centre] + [pin mdn centre]) / 2}] $top1
 port en    metal2 [pin menp centre] $top3
+port wake  metal2 [expr {([pin mdw centre] + [pin mdwn centre]) / 2}] $top4
 
 select top cell
 gds write active_diode

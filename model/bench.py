@@ -31,12 +31,21 @@ set ngbehavior=hsa
 HARVEST_CYCLES = 10
 HARVEST_MEASURED = 4
 
-# control deck: electrode peak above the store in V, and the stop after two
-# cycles, the discharge ramp, its release and the end, in s
+# Control deck: the electrode peak and the highest lift of VFWR above the
+# store in V, and in s the stop after two cycles, the pull on the peak nodes
+# and its end, the lift of VFWR, its release and the end. The lift rises at
+# 0.1 V/ms from the store, so the wake is read close to its static point.
 CONTROL_ABOVE = 0.3
+CONTROL_LIFT = 0.6
 CONTROL_STOP = 2 / rectifier.FREQUENCY
-CONTROL_TIMES = {"TSTOP": CONTROL_STOP, "TRAMP": CONTROL_STOP + 25e-3,
-                 "TCLEAR": CONTROL_STOP + 45e-3, "TEND": CONTROL_STOP + 60e-3}
+CONTROL_TIMES = {
+    "TSTOP":    CONTROL_STOP,
+    "TPULL":    CONTROL_STOP + 25e-3,
+    "TCLEAR":   CONTROL_STOP + 75e-3,
+    "TWAKE":    CONTROL_STOP + 95e-3,
+    "TRELEASE": CONTROL_STOP + 102e-3,
+    "TEND":     CONTROL_STOP + 152e-3,
+}
 
 
 class BenchError(Exception):
@@ -194,15 +203,15 @@ def extract(run):
 
         tokens = {key: f"{value:.6g}" for key, value in CONTROL_TIMES.items()}
         tokens["ABOVE"] = f"{CONTROL_ABOVE:g}"
+        tokens["LIFT"] = f"{CONTROL_LIFT:g}"
         simulate(folder, write_deck(folder, "control.sp", "control", {**common, **tokens}))
         found = blocks.control(measure.load(folder / "control.dat"), supply,
-                               *(CONTROL_TIMES[key] for key in ("TSTOP", "TRAMP", "TCLEAR", "TEND")))
-        values["iq_ua"] = found["iq_ua"]
-        values["isink_pa"] = found["isink_pa"]
-        values["cpeak_pf"] = found["cpeak_pf"]
+                               *(CONTROL_TIMES[key] for key in
+                                 ("TSTOP", "TPULL", "TCLEAR", "TWAKE", "TRELEASE", "TEND")))
+        for name in ("iq_ua", "isink_pa", "cpeak_pf", "kfall", "vwake_mv", "thold_ms",
+                     "istandby_na"):
+            values[name] = found[name]
         values["vpeak_drop_v"] = supply + CONTROL_ABOVE - found["vpeak_v"]
-        values["vfall_v"] = found["vfall_v"]
-        values["istandby_na"] = found["istandby_na"]
 
         finish(folder, harvest_deck, harvest_run)
     finally:
@@ -248,7 +257,7 @@ def model_figures(path):
         "eff_model_pct": nominal["eff_pct"],
         "qrev_model_pct": nominal["qrev_pct"],
         "qrev_offset_pct": late["qrev_pct"],
-        "t_disable_ms": 1e3 * detector.disable_delay(electrode),
+        "t_disable_ms": 1e3 * detector.disable_delay(electrode, model.store),
     }
 
 
@@ -278,7 +287,9 @@ def main():
         "delay_us": values["delay_us"],
         "offset_3sigma_mv": values["offset_3sigma_mv"],
         "isink_pa": values["isink_pa"],
-        "vfall_v": values["vfall_v"],
+        "kfall": values["kfall"],
+        "vwake_mv": values["vwake_mv"],
+        "thold_ms": values["thold_ms"],
         "t_disable_ms": model["t_disable_ms"],
         "iq_ua": values["iq_ua"],
         "istandby_na": values["istandby_na"],

@@ -21,7 +21,9 @@ FIELDS = {
     "isink_pa":         "pA",
     "cpeak_pf":         "pF",
     "vpeak_drop_v":     "V",
-    "vfall_v":          "V",
+    "kfall":            "VSTO",
+    "vwake_mv":         "mV",
+    "thold_ms":         "ms",
     "istandby_na":      "nA",
 }
 

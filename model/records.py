@@ -90,7 +90,7 @@ def record(model, detector, gated, schedule=SCHEDULE, step=STEP, load=rectifier.
         rows.append((time, share * nominal, store, int(enabled), 1e6 * pass_current, 1e6 * net))
 
         store += step * net / capacitance
-        gate.step(step, (peak, peak))
+        gate.step(step, (peak, peak), store, conducting=pass_current > 0)
     return rows
 
 
@@ -126,6 +126,25 @@ def summary(rows, schedule=SCHEDULE):
     }
 
 
+def check_weak(rows, detector, schedule=SCHEDULE):
+    """A weak stretch whose peak node stays below k VSTO must end EN as a stop
+    does, once it outlasts the disable delay from a node at VSTO."""
+    for start, stop, share, _ in schedule:
+        if not 0 < share < 1:
+            continue
+        inside = [row for row in rows if start <= row[0] < stop]
+        level = detector.peak_level(max(row[1] for row in inside))
+        highest = max(row[2] for row in inside)
+        if level >= detector.threshold(min(row[2] for row in inside)):
+            continue
+        if stop - start <= detector.disable_delay(highest + detector.diode_drop, highest):
+            continue
+        if all(row[3] for row in inside):
+            raise RecordError(f"EN stays high through the weak stretch at {start:g} to "
+                              f"{stop:g} s, whose peak node stays at {level:.3g} V, "
+                              f"below k VSTO")
+
+
 def write_csv(path, rows):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -155,6 +174,8 @@ def main(argv=None):
         for case, gated in (("gated", True), ("ungated", False)):
             rows = record(model, detector, gated)
             write_csv(folder / f"record_{case}.csv", rows)
+            if gated:
+                check_weak(rows, detector)
             results[case] = summary(rows)
     except (parameters.ParameterError, RecordError, OSError) as error:
         print(f"records: {error}", file=sys.stderr)

@@ -301,7 +301,7 @@ def records_plot(records_dir, out):
         lower.plot(record["time_s"], record["en"], style, label=case)
     gated = summary["gated"]
     for key, text in (("t_disable_s", "EN falls"), ("t_enable_s", "EN rises")):
-        # The gated record must disable while stopped and enable again.
+        # The gated record must disable and enable again.
         instant = float(gated[key])
         if not math.isfinite(instant):
             raise PlotError(f"gated record has no {key}: {gated[key]}")
@@ -441,7 +441,9 @@ MODEL_FIGURES = [
     ("qrev_offset_pct", "Reverse charge with the 3 sigma offset, model", "%"),
     ("iq_ua", "Control current while EN is high", "uA"),
     ("isink_pa", "Detector sink current", "pA"),
-    ("vfall_v", "Detector falling threshold", "V"),
+    ("kfall", "Detector falling threshold, share of the store", "VSTO"),
+    ("vwake_mv", "Wake point, VFWR above the store", "mV"),
+    ("thold_ms", "Hold time after the last wake", "ms"),
     ("t_disable_ms", "Disable delay, model", "ms"),
 ]
 

@@ -55,7 +55,7 @@ C {devices/lab_pin.sym} -180 -150 0 1 {name=l23 lab=vctl}
 C {devices/lab_pin.sym} -180 -120 0 1 {name=l24 lab=vctl}
 T {wide, fast turn-off edge on the pass gate} -130 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 220 -120 0 0 {name=MDP W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 240 -90 0 1 {name=l25 lab=gate}
+C {devices/lab_pin.sym} 240 -90 0 1 {name=l25 lab=dw}
 C {devices/lab_pin.sym} 200 -120 0 0 {name=l26 lab=cmp}
 C {devices/lab_pin.sym} 240 -150 0 1 {name=l27 lab=dp}
 C {devices/lab_pin.sym} 240 -120 0 1 {name=l28 lab=vctl}
@@ -72,6 +72,18 @@ C {devices/lab_pin.sym} 1040 -120 0 0 {name=l34 lab=en}
 C {devices/lab_pin.sym} 1080 -90 0 1 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 1080 -120 0 1 {name=l36 lab=vss}
 T {turn-on edge, pass gate to VSS} 1130 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1480 -120 0 0 {name=MDW W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 -90 0 1 {name=l41 lab=gate}
+C {devices/lab_pin.sym} 1460 -120 0 0 {name=l42 lab=wake}
+C {devices/lab_pin.sym} 1500 -150 0 1 {name=l43 lab=dw}
+C {devices/lab_pin.sym} 1500 -120 0 1 {name=l44 lab=vctl}
+T {wake override in series with the pull-up, same size as MDP} 1550 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1900 -120 0 0 {name=MDWN W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 -150 0 1 {name=l45 lab=gate}
+C {devices/lab_pin.sym} 1880 -120 0 0 {name=l46 lab=wake}
+C {devices/lab_pin.sym} 1920 -90 0 1 {name=l47 lab=dn}
+C {devices/lab_pin.sym} 1920 -120 0 1 {name=l48 lab=vss}
+T {wake override pull-down, same size as MDN} 1970 -140 0 0 0.2 0.2 {}
 T {gate switch
 -----------} -200 -20 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -200 200 0 0 {name=MHOLD W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -80,3 +92,4 @@ C {devices/lab_pin.sym} -220 200 0 0 {name=l38 lab=en}
 C {devices/lab_pin.sym} -180 170 0 1 {name=l39 lab=vsto}
 C {devices/lab_pin.sym} -180 200 0 1 {name=l40 lab=vbulk}
 T {holds the gate at VSTO while disabled, pass is a diode} -130 180 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -560 -420 0 0 {name=p8 lab=wake}

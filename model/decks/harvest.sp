@@ -32,6 +32,12 @@ ccmp       tm_cmp       0 1p
 
 .options xmu=0.45
 
+* The detector's latches and picoamp nodes stopped gmin and source stepping
+* at the default iteration limits on the extracted netlist, and ngspice then
+* starts from a transient operating point that ignores the store's initial
+* voltage. The limits are raised so that the operating point converges.
+.options itl1=1000 itl6=1000
+
 .save v(envelope) v(pzt_p) v(pzt_n) v(vsto) i(vmsto) i(vmctl) v(xdut.vfwr) v(xdut.cmp) v(xdut.en)
 
 .control

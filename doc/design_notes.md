@@ -178,6 +178,123 @@ failed, its cause and the fix taken.
     needed before such a stage can be drawn. Neither trial was run at other
     corners or through the other benches.
 
+19. **Second revision, two states.** The detector now has a biased state and
+    an unbiased one. While EN is high each peak node is compared with VCTL/2
+    by a pair whose 6 nA tail and 3 nA second stage come from the bias, so a
+    node parked at any level draws at most those. VCTL/2 comes from two equal
+    stacks of two 0.42/20 PMOS, each stack in its own well, switched on with
+    EN. While EN is low the bias, the pairs and the divider are off, the peak
+    nodes are clamped to VSS and EN can only rise through the hold node. The
+    wake that sets it compares VFWR with VCTL without bias: a PMOS with its
+    source on VFWR shares the gate of a diode-connected PMOS from VCTL that
+    carries the leakage of a 16/0.5 off NMOS, and a twin of that reference
+    feeds a mirror that pulls the wake node down with 400 times its own
+    current. The first items below are the failures met on the way.
+20. **The detector benches never enabled.** Their electrodes peak 0.1 V above
+    the store, below the wake point, and the peak nodes are clamped while EN
+    is low, so EN never rose. Their first half-cycle now peaks 0.5 V above
+    the store, as a restart does before the pass device conducts.
+21. **Slow start-up with the wake reference held to VCTL.** With its 0.8 pF
+    capacitor to VCTL the reference gate followed the store up during
+    start-up, so the wake fired only near passive conduction and EN rose
+    at 42 ms at tt instead of 11 ms. The capacitor now goes to VSS, and the
+    reference gate settles from below through its diode.
+22. **EN fell at comparator edges.** In the start-up bench EN fell several
+    times after it had risen (at 22.6, 37.1 and 49.5 ms at tt, with every
+    EN-related node changing within one time step), each time at a
+    comparator edge, under the trapezoidal method, Gear and a 0.5 us maximum
+    step alike. The outputs of both channels were clamped low by a switch on
+    the inverse of EN, which made the disabled state consistent within a
+    single step. Without that clamp no fall occurred. The channel outputs now
+    decay through an off NMOS while EN is low, and the request gate's branch
+    for the peak nodes opens with EN, so outputs left floating draw nothing
+    and nothing driven by EN forces the request low.
+23. **Floating channel outputs drew from the store.** In the first version
+    of that change the request gate's peak branch stayed closed, and at
+    ss_cold two half-decayed outputs drew 6.5 uA through it while EN was
+    low, which drained the restart bench's store by 85 mV during the stop.
+    The switch on EN in that branch removed it.
+24. **The hold node fought its own pull-down.** With a slowly rising VFWR
+    and EN forced, the wake node crossed its inverter's threshold slowly, so
+    the set device was half on while the hold node's pull-down was still
+    active: 33 uA for 38 us, 140 nA averaged over the park bench's 10 ms at
+    tt. The wake node's pull-down is now split in two halves, and the
+    inverter switches one off, so the node snaps with about 20 mV of
+    hysteresis.
+25. **A parked wake node drew through its inverter.** With VFWR held 0.3 V
+    above the store and EN forced at ff_hot, the wake node settled at its
+    trip point, 1.02 V, where the CMOS wake inverter drew 1.2 uA. While EN is
+    high the inverter's pull-up is now one 3 nA pbias unit, and its CMOS
+    pull-up acts only while EN is low, where the wake node moves through
+    quickly.
+26. **Operating point lost at -40 C.** Strong EN-low switches on the peak
+    clamp, the first-stage output and nbias, together with a request filter
+    (a bias-timed fall of the request into the EN gate), made the operating
+    point of the restart bench fail at ss_cold (gmin and source stepping
+    failed), so the run started from an empty store. The clamps are
+    0.42/20, and the filter was dropped, also because it stretched the
+    test-mode EN fall to 44 us.
+27. **The parked-node EN-low figure took in wake pulses.** A VFWR lift now
+    wakes the block, and the 10 ms average that closed just after a short
+    EN pulse counted the pulse's biased draw as an EN-low draw (130 nA at
+    ss_cold). The EN-low figure now takes only windows during which EN was
+    low throughout.
+
+28. **The channels latched high at -40 C and 2.0 V.** In the model bench's
+    control deck the VCTL/2 reference sat at 0.68 V instead of 1.0 V,
+    because each half of the divider was two diode-connected 0.42/20 PMOS
+    with 0.5 V each, which carried femtoamps against the lower half's well
+    leakage. The pair's tail then had no headroom, and the fixed 3 nA
+    hysteresis sink held the first-stage output low, so both outputs stayed
+    high with the nodes at VSS and EN never fell. Each half is now one
+    composite 0.42/40 diode (two 0.42/20 in series with one gate), and the
+    hysteresis is ratiometric: an extra mirror output of 0.42 the load
+    adds to the pull-up while the node is below, so no fixed current can
+    hold the output. The model bench then reads k = 0.4999 at ss_cold.
+29. **The lock-out node drifted with EN forced.** With TM_FORCE holding EN,
+    the lock-out is never evaluated, and its node, left high by the EN-low
+    reset, leaked down through its inverter's threshold: 3.9 to 16.9 uA for
+    2.5 ms at ff_hot in the park bench. Keeping the reset pull-up on while
+    ok is low made the latch bounce when the hold node was set (30 uA for
+    140 us). A weak 0.42/8 PMOS from VCTL to the node, on while ok is low,
+    now holds it, and the sense device overrides it in an evaluation.
+
+30. **EN fell for one time step at comparator edges.** In the intermittent
+    bench at ss_cold, EN dropped to VSS for a single time point at a
+    comparator turn-off 74.8 ms after the restart and was high again at the
+    next, which voids the run. It recurred with the wake output disconnected
+    from the gate drive and with four times the capacitance on EN. A channel
+    output had only a few femtofarads, little enough for its 3 nA pull-down
+    to move it within one step of about 2 us. Each output now has 50 fF to
+    VSS, and the same run shows no drop. The single-step excursion is taken
+    to have passed through these outputs, which the run supports but does
+    not prove.
+
+31. **A forced evaluation of the lock-out drew 108 uA.** With the forced
+    evaluation of item 29 in place, the lock-out's reset device, on while
+    the request is low, fought the sense device for as long as TM_FORCE held
+    EN from standby (108 uA at ff_hot on the extracted detector). The reset
+    is now cut while TM_FORCE is high.
+32. **The hold stage's output rose on 3 nA.** When the wake set the hold
+    node with EN high, the hold stage's second output rose on its 3 nA pbias
+    pull-up, and the request and override gates it drives were half on for
+    tens of microseconds: 0.3 to 0.5 nC a wake, 118 nA averaged over 10 ms
+    at ff_hot on the extracted detector. A PMOS on the wake inverter's
+    output now pulls it up while the wake sets the hold node, and the four
+    devices of those gates that it drives are 0.42/10, which also bounds
+    the slow fall when the hold node times out. The park bench then reads
+    at most 11.8 nA (extracted, every corner).
+33. **Operating points failed on the extracted detector.** The restart and
+    intermittent decks at ff_hot and the standby and weak-vibration decks
+    at ss_cold fell back to a transient operating point, which ignores the
+    47 uF store's initial voltage, so the restart and intermittent runs at
+    ff_hot started from an empty store and were void. The schematic
+    detector converged in the same decks. Raising ngspice's iteration
+    limits (itl1 and itl6 to 1000) lets the operating point converge in
+    the restart, intermittent and harvest decks. At ss_cold the standby
+    and weak-vibration decks still fall back, which their store source and
+    vibration lead-in make harmless, and signoff notes it.
+
 ## 3 Bias, level shifters and sequencer
 
 1. **Bias current rose with the supply.** ibias rose 30% from 2 to 5 V at tt
