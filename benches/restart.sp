@@ -43,6 +43,14 @@ sload     loaded 0 envelope 0 loadswitch
 .model loadswitch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 .ic v(store)={vdd}
 
+* The store is also held at its voltage by a source for the first
+* millisecond, so the run starts from a charged store even where the
+* operating point falls back to a transient one.
+vprecharge precharge 0 {vdd}
+vrelease   release   0 pwl(0 1 1m 1 1.01m 0)
+sprecharge precharge store release 0 precharger
+.model precharger sw vt=0.5 vh=0.1 ron=1 roff=1e12
+
 * tester side unpowered, VDDT tied to VSS through 10 ohm of board trace
 rvddt      vddt         0 10
 rdischarge tm_discharge 0 10k

@@ -459,12 +459,16 @@ shifters are not drawn. The drawn blocks are listed below.
      - 11,157 um2
      - common-centroid input pair with dummies, enable switches beside it
    * - active_diode
-     - 892 um2
+     - {ADAREA} um2
      - pass PMOS as 15 fingers of 10/0.5 um, bulk selector and gate switch
-       in the same well
+       in the same well, gate drive with the wake override beside it
    * - detector
-     - 95,727 um2
-     - two matched 7 pF peak nodes, shielded from the gate drive
+     - {DETAREA} um2
+     - the node channel drawn once as a subcell under its 7 pF capacitor and
+       placed twice, mirrored, the two capacitors side by side; bias,
+       divider, wake and hold in rows below them; EN and wake drivers
+       farthest from the capacitors; reference array with the small
+       capacitors over it at the bottom
 
 .. image:: img/comparator_layout.png
 .. image:: img/active_diode_layout.png
@@ -476,22 +480,4 @@ shifters are not drawn. The drawn blocks are listed below.
 The items below are open, and ``signoff/pending`` lists them. Each row
 stays printed in every CI run with its best figure.
 
-- Weak vibration (row weak_vibration): a vibration at 0.35 to 0.5 of the
-  store's open-circuit peak never reaches the store but keeps both peak
-  nodes above their fixed threshold of about 1.2 V of electrode, so EN stays
-  high and the store supplies the control current (168 to 279 nA). The
-  stops of the standby bench meet the standby row. Two schematic trials of
-  first stages set against the store while EN is high left EN low in weak
-  vibration but let it fall during full vibration (design notes, section 2);
-  neither was drawn.
-- Parked detector node (row parked_node): a peak node held just below its
-  threshold draws tens to about a thousand nanoamps through its first stage.
-  The keepers and clamps tried are in the design notes, section 2.
-- Restart overstress at a 5.0 V store (row restart_overstress), section 9.
-- The step study shows the harvest, intermittent, standby, start-up,
-  test-mode, disable-delay, bias and comparator figures converged. Two
-  benches of the detector's state are not: the weak-vibration cases with EN
-  low, whose draw of a few nanoamps moves with the step because a peak node
-  is parked near its threshold, and the restart bench's peaks on its 50 us
-  step. The parked-node figure has no tolerance in the study (design review
-  record, section 4).
+{OPEN}

@@ -290,9 +290,13 @@ failed, its cause and the fix taken.
     47 uF store's initial voltage, so the restart and intermittent runs at
     ff_hot started from an empty store and were void. The schematic
     detector converged in the same decks. Raising ngspice's iteration
-    limits (itl1 and itl6 to 1000) lets the operating point converge in
-    the restart, intermittent and harvest decks. At ss_cold the standby
-    and weak-vibration decks still fall back, which their store source and
+    limits (itl1 and itl6 to 1000) let it converge in those runs, but
+    after the last changes of items 31 and 32 the restart deck fell back
+    again at tt and ff_hot. The restart bench now also holds the store at
+    its voltage from a source for the first millisecond, so every restart
+    run starts from a charged store (5.013 to 5.015 V at the restart) even
+    where the operating point falls back. At ss_cold the standby and
+    weak-vibration decks still fall back, which their store source and
     vibration lead-in make harmless, and signoff notes it.
 
 ## 3 Bias, level shifters and sequencer
