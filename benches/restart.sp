@@ -23,7 +23,8 @@ xdut pzt_p pzt_n stopin store 0 vddt tm_discharge tm_force tm_hold_off tm_en tm_
 .param degrees   = {phase}
 .param tstop     = {4.5 / frequency}
 .param trestart  = {tstop + 1.1 + 0.5 / frequency + degrees / 360 / frequency}
-.param twindow   = {2 / frequency}
+* One cycle after the restart holds the first conduction of both electrodes.
+.param twindow   = {1 / frequency}
 .csparam vdd      = {vdd}
 .csparam trestart = {trestart}
 .csparam tend     = {trestart + twindow}
