@@ -291,15 +291,15 @@ below, with and without gating: 2 s of vibration with the 15.6 kohm load,
 2 s of weak vibration at half the store's open-circuit peak, which never
 reaches the store, 6 s stopped and 2 s of vibration again. The load is off
 while the source is weak or stopped. The parameters are those that the model
-bench extracts at tt. The weak source leaves its peak nodes near 1.1 V,
-below k VSTO (1.6 V), so the gated block disables 0.25 s into the weak
-stretch, as after a stop, and loses 0.065 uC over the weak stretch and
-0.0002 uC over the stop, against 0.51 uC and 1.52 uC without gating. The
+bench extracts at tt in the CI run of section 5. The weak source leaves its
+peak nodes below k VSTO (1.6 V), so the gated block disables 0.27 s into the
+weak stretch, as after a stop, and loses 0.090 uC over the weak stretch and
+0.0004 uC over the stop, against 0.67 uC and 2.02 uC without gating. The
 stopped source never lifts VFWR above the store, so EN stays low until the
 vibration returns and its first peak wakes the block. The charge harvested
-over the two vibration stretches is 841 uC with gating and 842 uC without,
-because the gated block starts each restart passive until EN rises (model
-parameters from the model bench at tt on the detector schematic).
+over the two vibration stretches is 840 uC with gating and 841 uC without,
+because the gated block starts each restart passive until EN rises
+(``make records`` step on the model parameters of that run).
 
 .. image:: img/records.png
 
@@ -437,9 +437,9 @@ The restart bench restarts the source at eight phases at each corner, after
 a stop that leaves PZT_P at the store and a full disable. It prints the peak
 electrode voltage, the time above 5.5 V, the wake point (VFWR - VSTO when the
 pass device first conducts) and the time from the wake output to the
-conduction. In the CI run of section 5 the peak is {R9PEAK}, the wake point
-{R9WAKE} and the time above the rating is zero in every restart. The wake
-output turns the pass on within {R9DELAY}, a few gate delays.
+conduction. In the CI run of section 5 the peak is 5.27 to 5.29 V at tt, 5.38 to 5.39 V at ss_cold and 5.26 to 5.28 V at ff_hot, the wake point
+283 to 288 mV, 376 to 403 mV and 261 to 272 mV and the time above the rating is zero in every restart. The wake
+output turns the pass on within 1 us, the printing resolution of the bench, a few gate delays.
 
 10 Layout
 =========
@@ -459,11 +459,11 @@ shifters are not drawn. The drawn blocks are listed below.
      - 11,157 um2
      - common-centroid input pair with dummies, enable switches beside it
    * - active_diode
-     - {ADAREA} um2
+     - 1,087 um2
      - pass PMOS as 15 fingers of 10/0.5 um, bulk selector and gate switch
        in the same well, gate drive with the wake override beside it
    * - detector
-     - {DETAREA} um2
+     - 25,210 um2
      - the node channel drawn once as a subcell under its 7 pF capacitor and
        placed twice, mirrored, the two capacitors side by side; bias,
        divider, wake and hold in rows below them; EN and wake drivers
@@ -480,4 +480,18 @@ shifters are not drawn. The drawn blocks are listed below.
 The items below are open, and ``signoff/pending`` lists them. Each row
 stays printed in every CI run with its best figure.
 
-{OPEN}
+- Standby at ff_hot (row standby_current): the stop at phase 300 lets EN
+  fall at 0.2647 s and rise again within 30 ns for 0.2 ms, which the standby
+  bench fails because EN must stay low once it has fallen. The stops at tt
+  and ss_cold read 0.073 and 0.0046 nA. The cause of the re-rise at the
+  instant of the disable was not traced.
+- Weak vibration above half the store (printed row weak_vibration_upper): a
+  source whose open-circuit peak lies between about 0.6 and 1.0 times the
+  store keeps both peak nodes above VSTO/2 while nothing reaches the store,
+  so EN stays high and the block draws its control current (327 nA at tt,
+  256 nA at ss_cold at 0.9 of the store, 407 nA at ff_hot). The rows of the
+  specification do not cover this band. Keeping EN on conduction alone
+  would close it and was not tried.
+- The step study was rerun on this revision for the restart and
+  weak-vibration benches, which stand, but not for the other benches that
+  hold the detector (design review record, section 4).

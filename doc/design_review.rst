@@ -137,6 +137,19 @@ reading of the plan and the specification.
 2 Run Time
 ==========
 
+The CI run of the detector's second revision (2026-12-24, commit "Restart
+bench: one cycle after the restart", clean clone, empty HOME, 8 cores)
+passed with exit status 0 in 28 min 47 s and spent 202 CPU minutes (12,050 s
+user and 68 s system, by ``/usr/bin/time``), over the plan's 150 CPU
+minutes. The spans of its largest benches, summed over their runs, are
+2,423 s for restart (24 runs, eight phases at each corner, longest 113 s),
+2,304 s for standby (three runs of ten stops, longest 789 s), 1,993 s for
+weak_vibration (24 runs), 1,733 s for detector_delay (26 runs), 912 s for
+harvest (20 runs) and 856 s for intermittent (three runs). Against the
+previous run the restart bench has twice the phases and a 10 us paced
+window, and standby one more stop. The budget is an open item of the
+pending list.
+
 Finding R3 asks for the CPU time of every bench. The table below comes from
 the CI run of 2026-12-23 on a clean clone (``.ci/run`` with an empty HOME,
 commit "Intermittent restart paced at 10 us, step study and step table of
@@ -415,42 +428,33 @@ comparator, active diode and detector.
      - 43.46 us
      - 43.39 us
      - yes (-0.16%)
-   * - restart.t_over_ms (printed)
-     - 5.0 V, phases 0 and 90
-     - 50 us, xmu=0.45
-     - 0.1060, 0.0624 ms
-     - 0.1061, 0.0654 ms
-     - yes at 0, no at 90 (+4.8%)
    * - restart.vpzt_restart_v
-     - 5.0 V, phases 0, 90, 180, 270
-     - 50 us, xmu=0.45
-     - 5.758, 5.822, 5.112, 5.164 V
-     - 5.762, 5.824, 5.243, 5.172 V
-     - no tolerance; phase 180 moves 0.13 V
-   * - detector_park.ipark_na
-     - tt
-     - own settings
-     - 255.0 nA
-     - 253.1 nA
-     - no tolerance (-0.7%)
+     - 5.0 V, eight phases
+     - 50 us, 10 us paced restart, xmu=0.45
+     - 5.273 to 5.294 V
+     - 5.270 to 5.292 V
+     - yes (at most -2.6 mV)
+   * - restart.wake_point_mv (printed)
+     - 5.0 V, eight phases
+     - as above
+     - 283.4 to 288.5 mV
+     - 281.6 to 287.6 mV
+     - yes (at most -4.3 mV)
    * - weak_vibration.istore_na
      - 3.3 V, eight cases
      - 50 us, xmu=0.3
-     - 0.081 to 221.7 nA
-     - 0.075 to 221.7 nA
-     - yes in seven cases, no at 0.35 after full vibration (+18.7%)
+     - 0.0729 to 0.0760 nA, 326.6 nA at 0.7 and 0.9
+     - 0.0729 to 0.0760 nA, 326.6 nA at 0.7 and 0.9
+     - yes (+0.1% at most)
 
-The cases with EN high (0.5 of the store and above) draw the bias and
-comparator current and do not move. The cases with EN low leave a peak node
-parked near its first stage's threshold, where the draw grows exponentially
-with the node's level. At 0.35 of the store after full vibration the draw
-read 1.52 and 1.80 nA at 50 and 25 us with ``xmu=0.3``, and 1.82 and 4.31 nA
-with ``xmu=0.45`` (plain ngspice runs of the same netlist under signoff's
-settings), so that figure stands on neither setting. It is far below the
-50 nA limit, and the row's verdict comes from the EN-high cases. The
-restart peaks are printed on a 50 us maximum step, which samples the peak
-of a passive conduction coarsely. Both benches belong to the detector's
-second revision and stay in the pending list's step-study item.
+The restart and weak-vibration rows above come from
+``python3 scripts/convergence.py`` runs of 2026-12-24 on the detector's
+second revision (the commit before the restart bench's window was cut from
+two cycles to one; the first conduction of both electrodes lies in the first
+cycle). The other rows of the table were run on the first revision of the
+detector, and the benches that hold the detector (detector_park, standby,
+detector_delay, startup, testmode and intermittent) were not rerun on the
+second; the pending list carries that item.
 
 The settings and CPU seconds of each pair of runs are in the tables that
 the script writes under ``build/convergence``. The standby and
@@ -648,17 +652,20 @@ listed below.
      - 11,157 um2; y 40 fF, req 19 fF after the wiring was moved
    * - active_diode
      - pass device as 15 fingers of 10/0.5 in the VBULK well with the bulk
-       selector and gate switch beside it, gate drive in its own VCTL well,
-       six metal2 straps on VFWR and VSTO
+       selector and gate switch beside it, gate drive with the wake
+       override devices beside their partners in its own VCTL well, six
+       metal2 straps on VFWR and VSTO
      - pass resistance, at most 120 ohm at 2.0 V
-     - 892 um2, 133 fF
+     - 1,087 um2, 147 fF
    * - detector
-     - the N channel is the P channel's subcell placed mirrored; the two
-       7 pF capacitors side by side in the same orientation, about 250 um
-       from the request, lock-out and EN logic; sinks beside their
-       reference; peak drains inside p+ guard rings on VSS
+     - the node channel is one subcell under its 7 pF capacitor, placed
+       twice with the N copy mirrored, the two capacitors side by side and
+       abutting at the centre line; bias, divider, wake and hold rows below
+       them; the EN and wake drivers in the last transistor rows, farthest
+       from the capacitors; the reference and pbias arrays at the bottom
+       with the small capacitors over them
      - disable delay, 40 ms to 2 s at 2.0 V, 1 nA reference from the bench
-     - 95,727 um2, 3,066 fF
+     - 25,210 um2, 3,011 fF
 
 The well of each peak diode is drawn about 16 x 9 um. Magic extracts the
 7 x 7 um p+ square that stands for the well junction (area 49 um2), but not
@@ -687,8 +694,10 @@ four are listed below.
      - the detector's reference diode entered and drawn as 4 units of 1/20
        instead of 28, so each one-unit sink carries about 250 pA instead of
        35 pA; schematic and layout still match
-     - the disable-delay row at 2.0 V (19.7, 12.0 and 24.2 ms at tt,
-       ss_cold and ff_hot against 40 ms)
+     - the disable-delay row at 2.0 V: in the CI run of the detector's
+       second revision its measure finds no EN fall at tt, ss_cold and
+       ff_hot, so the row gives no value and fails; why EN stays high with
+       the reference at a seventh of its width was not traced
      - detector
    * - comparator_swapped_enable
      - the gate of the output stage's enable NMOS (MAN2) wired to the
@@ -813,7 +822,7 @@ The revision of the detector's state was reviewed by reading, against the
 specification and the figures of the drawn core, before it was built. Its
 findings, the fixes taken and the runs that show them are listed below,
 together with W5 to W7 of section 8, which the revision closes. Every figure
-comes from the CI run of this revision ({CIRUN}) unless a row says
+comes from the CI run of this revision (2026-12-24, commit "Restart bench: one cycle after the restart") unless a row says
 otherwise.
 
 .. list-table::
@@ -833,7 +842,7 @@ otherwise.
        small wake node held low by a mirrored copy of a leakage, 400 times
        the wake PMOS's own share, and that node sets the hold node through
        a CMOS stage. The hold node's own pull-down acts only once it is
-       below its threshold. Every restart wakes the block: {D1FIG}.
+       below its threshold. Every restart wakes the block: EN rises 1.0 to 4.5 ms after every restart at every corner and phase, and start-up from an empty store enables at 1.60, 1.94 and 1.20 V of store at tt, ss_cold and ff_hot.
      - restart and startup at every corner
    * - D2
      - The wake chain was timed against the pass PMOS's threshold, not the
@@ -842,7 +851,7 @@ otherwise.
      - The wake output drives the pass gate through the gate drive without
        bias until a bias-timed ready node (about 100 us) hands it to the
        comparator. The reference leakage device is 16 um wide, so the wake
-       still fires at -40 C. The pass device first conducts at {D2FIG}.
+       still fires at -40 C. The pass device first conducts at 261 to 403 mV above the store over the 24 restarts, and the electrode peak is 5.26 to 5.39 V with no time above 5.5 V.
      - restart at 5.0 V over eight phases, rows restart_overstress,
        wake_point and wake_to_conduction
    * - D3
@@ -850,21 +859,21 @@ otherwise.
        delay.
      - high
      - k = 0.5 from a divider of two equal PMOS halves, switched with EN.
-       The model bench reads k = {KFIG}, and the disable delay is {D3FIG}.
+       The model bench reads k = 0.498 to 0.499 at every corner, and the disable delay is 112.5 to 121.7 ms at 2.0 V and 302.9 to 493.2 ms at 5.0 V over the corners, 111 to 424 ms over the ten mismatch samples at 2.0 and 5.0 V.
      - detector_delay with its mismatch samples, model
    * - D4
      - TM_HOLD_OFF was missing from the plan.
      - medium
      - The pin, the port, the third level_up and the sequencer step were
-       already built. The test-mode EN fall reads {D4FIG}.
+       already built. The test-mode EN fall reads 26.5 to 58.7 us (limit 100 us).
      - testmode at every corner
    * - D5
      - A vibration between kVSTO plus a diode drop and VSTO keeps EN high
        with nothing harvested.
      - medium
      - Open. The weak_vibration row (open-circuit peaks up to half the
-       store) is met at {D5FIG}. The stretch row at 0.7 and 0.9 of the store
-       reads {D5UP}, since the peak nodes stay above VSTO/2 and the wake
+       store) is met at 0.0004 to 4.6 nA. The stretch row at 0.7 and 0.9 of the store
+       reads 327 nA at tt (0.7 and 0.9 of the store), 256 nA at ss_cold (0.9) and 407 nA at ff_hot (0.7 and 0.9), with ss_cold at 0.7 low at 0.0045 nA, since the peak nodes stay above VSTO/2 and the wake
        retriggers only on conduction. Keeping EN on conduction alone was not
        tried.
      - weak_vibration and weak_vibration_upper at every corner
@@ -872,8 +881,8 @@ otherwise.
      - The detector's unbiased state held the parked-node, restart and
        weak-vibration rows open.
      - high
-     - The two states of D1 to D3. Parked node {W5PARK}, restart peak
-       {W5RESTART}, weak vibration {D5FIG}.
+     - The two states of D1 to D3. Parked node at most 11.8 nA (EN low 0.47 to 5.8 nA, EN high 3.5 to 11.8 nA), restart peak
+       at most 5.39 V, weak vibration 0.0004 to 4.6 nA.
      - detector_park, restart, weak_vibration at every corner
    * - W6
      - The leaf schematics were netlists drawn as grids.
@@ -886,7 +895,7 @@ otherwise.
    * - W7
      - The drawn detector was about four times larger than its content.
      - medium
-     - Redrawn at {AREA} um2, with the node channel drawn once as a Magic
+     - Redrawn at 25,210 um2, with the node channel drawn once as a Magic
        subcell and placed twice, mirrored, and its MIM capacitors matched
        and away from the EN and wake drivers.
      - the detector's own configuration (area figure, DRC, LVS, pex)

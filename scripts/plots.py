@@ -174,9 +174,15 @@ def standby_groups(signoff_dir):
     groups = {"stop at a phase, worst of six": {}, "stop at a rest level, worst of three": {},
               "weak vibration up to 0.5 VSTO": {}, "weak vibration, 0.7 and 0.9 VSTO": {}}
     names = list(groups)
+    missing = []
     for name, folder in bench_runs(signoff_dir, "standby").items():
         corner, _ = parse_where(name)
         figures = run_figures(folder)
+        if not any(key.startswith("istore_") for key in figures):
+            if not os.path.exists(os.path.join(folder, "post.log")):
+                raise PlotError(f"{folder}: no standby figures and no post log")
+            missing.append(corner)
+            continue
         for group, prefix in ((names[0], "istore_phase"), (names[1], "istore_rest")):
             values = [value for key, value in figures.items() if key.startswith(prefix)]
             if not values:
@@ -189,19 +195,23 @@ def standby_groups(signoff_dir):
             raise PlotError(f"{folder}: no istore_na")
         group = names[2] if float(values["weak"]) <= 0.5 else names[3]
         groups[group][corner] = max(groups[group].get(corner, 0.0), figures["istore_na"])
-    return groups
+    return groups, missing
 
 
 def standby_plot(signoff_dir, label, out):
     figure, axes = plt.subplots(figsize=(5.5, 3.6))
     markers = ["v", "s", "x", "+"]
-    for marker, (group, currents) in zip(markers, standby_groups(signoff_dir).items()):
+    groups, missing = standby_groups(signoff_dir)
+    for marker, (group, currents) in zip(markers, groups.items()):
         corners = sorted(currents, key=lambda corner: TEMPERATURES[corner])
         axes.semilogy([TEMPERATURES[corner] for corner in corners],
                       [max(currents[corner], 1e-3) for corner in corners],
                       marker=marker, label=group)
     axes.axhline(50, color="0.3", linestyle="--", linewidth=1)
     axes.text(-40, 60, "specification, 50 nA", fontsize=7)
+    if missing:
+        axes.text(-40, 2e-3, "no stop figure at " + ", ".join(sorted(missing))
+                  + " (the standby run failed its check)", fontsize=7)
     axes.set_xlabel("temperature (C), corner ss_cold / tt / ff_hot")
     axes.set_ylabel("store current at 3.3 V (nA)")
     axes.legend(fontsize=7)

@@ -36,43 +36,41 @@ operating conditions, every row at every corner, the main curves, the test
 mode and the open items.
 
 The figures below come from one CI run (`.ci/run` on a clean clone,
-2026-12-23, at the commit "Intermittent restart paced at 10 us, step study
-and step table of this revision"), which runs `signoff run` on every
-configuration. A second CI run, after the store-draw check also voided a
-current returned through VCTL, gave the same figures. The comparator, the active diode and the detector are
-simulated from their extracted layouts (capacitance only, the detector's
-pd2nw diodes with rs_int=0), and the NVC, the bias and the level shifters
-from their schematics with estimated wire loads. signoff labels such mixed
-runs "on the schematic". The model row compares the Python model, whose
-parameters come from block simulations at the same corner, with a
-transistor harvest at that corner.
+2026-12-24, at the commit "Restart bench: one cycle after the restart"),
+which runs `signoff run` on every configuration. The comparator, the active
+diode and the detector are simulated from their extracted layouts
+(capacitance only, the detector's pd2nw diodes with rs_int=0), and the NVC,
+the bias and the level shifters from their schematics with estimated wire
+loads. signoff labels such mixed runs "on the schematic". The model row
+compares the Python model, whose parameters come from block simulations at
+the same corner, with a transistor harvest at that corner.
 
-A figure is given where the step study (design review record, section 4)
-shows it converged: halving every step and tightening reltol at tt moved
-it by less than its tolerance, and the harvest was also run at maximum
-steps of 10, 5 and 2.5 us at every corner (section 4.1). Open items are
-listed in `signoff/pending`, which CI prints.
+The step study (design review record, section 4) shows the harvest, the
+restart and the weak-vibration figures converged on this revision of the
+detector; the other benches that hold the detector were shown converged on
+its first revision only. Open items are listed in `signoff/pending`, which
+CI prints.
 
 The rows of the specification are listed below. The corners column gives
 the lowest and highest figure over tt, ss_cold and ff_hot.
 
 | Row | Limit | tt | Corners | Bench |
 |---|---|---|---|---|
-| Efficiency, store 2.0 and 3.3 V | at least 75% | 97.12 and 98.25% | 96.95 to 98.43% | harvest |
-| Efficiency, 2.0 V, 10 mismatch samples | at least 75% | 97.06 to 97.15% | tt only | harvest |
-| Reverse charge per cycle, 2.0, 3.3 and 5.0 V | at most 2% | 0.00013 to 0.00019% | at most 0.00020% | harvest |
-| Reverse charge, 2.0 V, 10 mismatch samples | at most 2% | at most 0.00017% | tt only | harvest |
-| Store current while harvesting, 3.3 V | at most 3 uA | 0.242 uA | tt only | harvest |
-| Standby store current, 3.3 V, worst of nine stops | at most 50 nA | 0.056 nA | 0.018 to 2.75 nA | standby |
-| Disable delay, 2.0 V | 40 ms to 2 s | 201 ms | 157 to 201 ms | detector_delay |
-| Disable delay, 5.0 V | 40 ms to 2 s | 755 ms | 485 to 953 ms | detector_delay |
-| Disable delay, 2.0 and 5.0 V, 10 mismatch samples | 40 ms to 2 s | 181 to 856 ms | tt only | detector_delay |
-| Start-up from an empty 1 uF store | at most 50 ms | 15.7 ms | 10.9 to 17.4 ms | startup |
-| Test mode, EN fall after discharge, 2.0 V | at most 100 us | 14.5 us | 11.4 to 18.5 us | testmode |
-| Test mode, EN fall after discharge, 5.0 V | at most 100 us | 9.2 us | 7.7 to 10.1 us | testmode |
-| Whole circuit after a stop and restart | at least 75% | 98.29% | 97.41 to 98.57% | intermittent |
+| Efficiency, store 2.0 and 3.3 V | at least 75% | 97.11 and 98.20% | 96.92 to 98.39% | harvest |
+| Efficiency, 2.0 V, 10 mismatch samples | at least 75% | 97.07 to 97.12% | tt only | harvest |
+| Reverse charge per cycle, 2.0, 3.3 and 5.0 V | at most 2% | 0.00013 to 0.00020% | at most 0.00021% | harvest |
+| Reverse charge, 2.0 V, 10 mismatch samples | at most 2% | at most 0.00013% | tt only | harvest |
+| Store current while harvesting, 3.3 V | at most 3 uA | 0.346 uA | tt only | harvest |
+| Standby store current, 3.3 V, worst of ten stops | at most 50 nA | 0.073 nA | 0.0046 nA at ss_cold; no figure at ff_hot (pending) | standby |
+| Disable delay, 2.0 V | 40 ms to 2 s | 122 ms | 112 to 122 ms | detector_delay |
+| Disable delay, 5.0 V | 40 ms to 2 s | 393 ms | 303 to 493 ms | detector_delay |
+| Disable delay, 2.0 and 5.0 V, 10 mismatch samples | 40 ms to 2 s | 111 to 424 ms | tt only | detector_delay |
+| Start-up from an empty 1 uF store | at most 50 ms | 15.8 ms | 11.9 to 17.3 ms | startup |
+| Test mode, EN fall after discharge, 2.0 V | at most 100 us | 33.8 us | 26.5 to 43.6 us | testmode |
+| Test mode, EN fall after discharge, 5.0 V | at most 100 us | 46.0 us | 33.2 to 58.7 us | testmode |
+| Whole circuit after a stop and restart | at least 75% | 98.23% | 97.38 to 98.43% | intermittent |
 | Bias start-up, 2.0 and 5.0 V | at most 1000 us | 15.8 and 12.3 us | 9.8 to 21.2 us | bias_startup |
-| Model against transistors (model) | at most 3 pp | 0.041 pp | 0.025 to 0.041 pp | model |
+| Model against transistors (model) | at most 3 pp | 0.035 pp | 0.026 to 0.035 pp | model |
 | Sequencer bench, failures | 0 | 0 (no corner) | | sequencer_sim |
 | Sequencer reset test, unknown outputs | 0 | 0 (no corner) | | sequencer_sim |
 | Sequencer routing, DRC violations | 0 | 0 | flow's slow and fast corners | sequencer_flow |
@@ -92,20 +90,27 @@ The project's own rows are listed below.
 
 | Row | Limit | Result in CI | Bench |
 |---|---|---|---|
-| Peak VFWR - VSTO while conducting | at most 500 mV | 188 to 335 mV over the corners | harvest |
-| Peak electrode voltage, 5.0 V store | at most 5.5 V | 5.22 to 5.31 V | harvest |
-| Lock-out release (tt, ss_cold) | 1.5 to 2.0 V | 1.61 and 1.94 V, not in the step study | startup |
-| Weak vibration up to half the store's peak | at most 50 nA | missed, 168 to 279 nA; EN-low cases 0.005 to 48.6 nA, not converged (pending) | weak_vibration |
-| Parked detector node | at most 20 nA | missed, 57 to 1050 nA (pending) | detector_park |
-| Restart peak, 5.0 V store, four phases | at most 5.5 V | missed, up to 6.11 V, not converged (pending) | restart |
+| Peak VFWR - VSTO while conducting | at most 500 mV | 191 to 324 mV over the corners | harvest |
+| Peak electrode voltage, 5.0 V store | at most 5.5 V | 5.21 to 5.30 V | harvest |
+| Lock-out release (tt, ss_cold) | 1.5 to 2.0 V | 1.60 and 1.94 V, not in the step study | startup |
+| Weak vibration up to half the store's peak | at most 50 nA | 0.0004 to 4.6 nA | weak_vibration |
+| Parked detector node | at most 20 nA | 0.47 to 11.8 nA | detector_park |
+| Restart peak, 5.0 V store, eight phases | at most 5.5 V | 5.26 to 5.39 V, no time above 5.5 V | restart |
 | Pass resistance of the model | at most 120 ohm | 37 to 71 ohm, not in the step study | model |
 | Comparator turn-off point (own configuration) | -5.6 to 5.6 mV | met at every corner | comparator_cell |
 | Pass resistance at 2.0 V (own configuration) | at most 120 ohm | met at every corner | active_diode_cell |
 | Disable delay at 2.0 V (own configuration) | 40 ms to 2 s | met at every corner | detector_cell |
 | Sequencer testbench on the routed netlist, failures | 0 | 0 (no corner) | sequencer_flow |
 
-The comparator's turn-off delay on the conduction ramp is 43.5 us at tt
-and 36.9 to 50.5 us over the corners (a printed row, converged in the step
+The restart bench also prints the wake point, VFWR - VSTO when the pass
+device first conducts: 283 to 288 mV at tt, 376 to 403 mV at ss_cold and
+261 to 272 mV at ff_hot, and the pass device conducts within 1 us of the
+wake output rising. A weak vibration between about 0.6 and 1.0 times the
+store keeps EN high (a printed row, 256 to 407 nA), as the datasheet's open
+items explain.
+
+The comparator's turn-off delay on the conduction ramp is 43.3 us at tt
+and 36.7 to 50.5 us over the corners (a printed row, converged in the step
 study). The drawn blocks pass DRC, LVS and extraction in their own
 configurations. Their layouts are shown below.
 
