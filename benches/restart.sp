@@ -64,10 +64,11 @@ ccmp       tm_cmp       0 1p
 * The trapezoidal method rings on the floating piezo, so it is damped.
 .options gmin=1e-15 xmu=0.45
 
-* The detector's latches and picoamp nodes stopped gmin and source stepping
-* at the default iteration limits on the extracted netlist, and ngspice then
-* starts from a transient operating point that ignores the store's initial
-* voltage. The limits are raised so that the operating point converges.
+* The detector's latches and picoamp nodes stop gmin and source stepping on
+* the extracted netlist, and ngspice then starts from a transient operating
+* point that ignores the store's initial voltage. The limits are raised as in
+* the other whole-block decks, but here the operating point still falls back
+* at tt and ff_hot, so the precharge source above sets the store.
 .options itl1=1000 itl6=1000
 
 * From the restart on, breakpoints every 10 us (the step at which the harvest
