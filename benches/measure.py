@@ -279,6 +279,58 @@ def intermittent(wave, stop_at, restart_at, supply, settle, voc):
     }
 
 
+def restart_charge(wave, supply, cycles=2):
+    """Reverse charge per cycle over the first cycles after EN rises on a
+    restart from a full disable, in percent of each cycle's forward charge,
+    and the length of the wake's pass-gate override."""
+    time = wave["time"]
+    envelope = column(wave, "v(envelope)")
+    started = crossings(time, envelope, 1e-3, True)
+    if not started:
+        raise MeasureError("the vibration never restarts")
+    restart = started[0]
+
+    # The run must start from a full disable.
+    enable = column(wave, "v(xdut.en)")
+    wake = column(wave, "v(xdut.wake)")
+    for name, values in (("EN", enable), ("the wake output", wake)):
+        if np.interp(restart, time, values) > 0.5 * supply:
+            raise MeasureError(f"{name} is high at the restart, so the run is void")
+
+    rise = enable_edge(wave, supply, True, restart, time[-1], "rise after the restart")
+    stop = rise + cycles * PERIOD
+    window(wave, rise, stop)
+    drops = crossings(time, enable, 0.5 * supply, False, rise, stop)
+    if drops:
+        raise MeasureError(f"EN falls again {1e3 * (drops[0] - rise):.3g} ms after rising, "
+                           "so the run is void")
+
+    pass_current = column(wave, "i(vpass)")
+    figures = {}
+    shares = []
+    for cycle in range(cycles):
+        start = rise + cycle * PERIOD
+        forward = integral(time, np.maximum(pass_current, 0.0), start, start + PERIOD)
+        reverse = integral(time, np.maximum(-pass_current, 0.0), start, start + PERIOD)
+        if forward <= 0:
+            raise MeasureError(f"no forward charge in cycle {cycle + 1} after EN rises")
+        shares.append(100.0 * reverse / forward)
+        figures[f"qrev_cycle{cycle + 1}_pct"] = shares[-1]
+        figures[f"qfwd_cycle{cycle + 1}_nc"] = 1e9 * forward
+
+    ups = crossings(time, wake, 0.5 * supply, True, restart)
+    if not ups:
+        raise MeasureError("the wake output never rises after the restart")
+    downs = crossings(time, wake, 0.5 * supply, False, ups[0])
+    if not downs:
+        raise MeasureError("the wake output is still high at the end of the run")
+
+    figures["qrev_pct"] = max(shares)
+    figures["override_us"] = 1e6 * (downs[0] - ups[0])
+    figures["t_enable_us"] = 1e6 * (rise - restart)
+    return figures
+
+
 def finished(wave, end, what):
     """A run whose data stops short of its end time was cut by the simulator,
     and one that runs past it was given another end than the post step."""
@@ -480,7 +532,7 @@ def run_end(args):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="measure.py")
     parser.add_argument("bench", choices=["harvest", "intermittent", "standby", "weak_vibration",
-                                          "startup", "comparator"])
+                                          "startup", "comparator", "restart_charge"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--supply", type=float)
     parser.add_argument("--cycles", type=int, default=10)
@@ -509,6 +561,8 @@ def main(argv=None):
         elif args.bench == "intermittent":
             figures = intermittent(wave("intermittent"), args.stop, args.restart, supply,
                                    args.settle, voc)
+        elif args.bench == "restart_charge":
+            figures = restart_charge(wave("restart_charge"), supply)
         elif args.bench == "comparator":
             figures = comparator(wave("comparator_ramp"), wave("comparator_slow"), supply)
         elif args.bench == "standby":

@@ -233,6 +233,144 @@ def test_intermittent_enable_falling_after_restart_voids_the_run():
 
 
 # ------------------------------------------------------------------------------
+# Reverse charge after a restart
+# ------------------------------------------------------------------------------
+# The vibration restarts at 20 ms, the wake output is high from 50 to 90 us
+# after it and EN rises at 100 us. From EN's rise the pass current has a
+# forward lobe and a reverse lobe, the reverse one a given share of the
+# forward one in each cycle.
+
+RESTART = 0.02
+
+
+def restart_wave(shares=(0.03, 0.01), stop=0.06, enable_at=100e-6, wake_from=50e-6,
+                 wake_to=90e-6):
+    time = np.linspace(0.0, stop, 240001)
+    rise = RESTART + enable_at
+    sine = np.sin(OMEGA * (time - rise))
+    cycle = np.floor((time - rise) / measure.PERIOD)
+    share = np.select([cycle == 0, cycle == 1], list(shares), default=0.0)
+    current = np.where(time > rise, FORWARD * np.maximum(sine, 0)
+                       - share * FORWARD * np.maximum(-sine, 0), 0.0)
+    awake = (time > RESTART + wake_from) & (time < RESTART + wake_to)
+    return {
+        "time": time,
+        "v(envelope)": np.where(time > RESTART, 1.0, 0.0),
+        "v(pzt_p)": np.zeros_like(time),
+        "v(pzt_n)": np.zeros_like(time),
+        "v(store)": np.full_like(time, SUPPLY),
+        "i(vpass)": current,
+        "v(xdut.vfwr)": np.full_like(time, SUPPLY),
+        "v(xdut.en)": np.where(time > rise, SUPPLY, 0.0),
+        "v(xdut.wake)": np.where(awake, SUPPLY, 0.0),
+    }
+
+
+def test_restart_charge_known_answers():
+    figures = measure.restart_charge(restart_wave(), SUPPLY)
+    assert figures["qrev_cycle1_pct"] == pytest.approx(3.0, rel=1e-3)
+    assert figures["qrev_cycle2_pct"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["qfwd_cycle1_nc"] == pytest.approx(1e9 * FORWARD * measure.PERIOD / math.pi,
+                                                      rel=1e-3)
+    assert figures["override_us"] == pytest.approx(40.0, abs=0.5)
+    assert figures["t_enable_us"] == pytest.approx(100.0, abs=0.5)
+
+
+@pytest.mark.parametrize("shares", [(0.03, 0.01), (0.01, 0.03)])
+def test_restart_charge_takes_worse_cycle(shares):
+    figures = measure.restart_charge(restart_wave(shares), SUPPLY)
+    assert figures["qrev_pct"] == pytest.approx(3.0, rel=1e-3)
+
+
+def test_restart_charge_reads_the_pass_current_sign():
+    wave = restart_wave((0.5, 0.5))
+    wave["i(vpass)"] = -wave["i(vpass)"]
+    figures = measure.restart_charge(wave, SUPPLY)
+    assert figures["qrev_pct"] == pytest.approx(200.0, rel=1e-3)
+
+
+def test_restart_charge_counts_from_the_enable_edge():
+    # A reverse lobe before EN rises lies outside the two cycles.
+    wave = restart_wave((0.0, 0.0))
+    time = wave["time"]
+    early = (time > RESTART) & (time < RESTART + 100e-6)
+    wave["i(vpass)"] = np.where(early, -FORWARD, wave["i(vpass)"])
+    assert measure.restart_charge(wave, SUPPLY)["qrev_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("vector", ["v(xdut.en)", "v(xdut.wake)"])
+def test_restart_charge_high_at_the_restart_voids_the_run(vector):
+    wave = restart_wave()
+    wave[vector] = np.full_like(wave["time"], SUPPLY)
+    with pytest.raises(measure.MeasureError, match="high at the restart"):
+        measure.restart_charge(wave, SUPPLY)
+
+
+def test_restart_charge_enable_never_rising_fails():
+    wave = restart_wave()
+    wave["v(xdut.en)"] = np.zeros_like(wave["time"])
+    with pytest.raises(measure.MeasureError, match="rise after the restart"):
+        measure.restart_charge(wave, SUPPLY)
+
+
+def test_restart_charge_enable_falling_in_the_window_voids_the_run():
+    wave = restart_wave()
+    time = wave["time"]
+    dropped = (time > RESTART + 5e-3) & (time < RESTART + 6e-3)
+    wave["v(xdut.en)"] = np.where(dropped, 0.0, wave["v(xdut.en)"])
+    with pytest.raises(measure.MeasureError, match="falls again"):
+        measure.restart_charge(wave, SUPPLY)
+
+
+def test_restart_charge_cycle_without_forward_charge_fails():
+    wave = restart_wave()
+    time = wave["time"]
+    second = time > RESTART + 100e-6 + measure.PERIOD
+    wave["i(vpass)"] = np.where(second, 0.0, wave["i(vpass)"])
+    with pytest.raises(measure.MeasureError, match="no forward charge in cycle 2"):
+        measure.restart_charge(wave, SUPPLY)
+
+
+def test_restart_charge_run_short_of_two_cycles_fails():
+    with pytest.raises(measure.MeasureError, match="outside the run"):
+        measure.restart_charge(restart_wave(stop=0.04), SUPPLY)
+
+
+@pytest.mark.parametrize("wake_from, wake_to, message", [
+    (1.0, 2.0, "never rises"), (50e-6, 1.0, "still high")])
+def test_restart_charge_override_without_both_edges_fails(wake_from, wake_to, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.restart_charge(restart_wave(wake_from=wake_from, wake_to=wake_to), SUPPLY)
+
+
+def test_restart_charge_without_restart_fails():
+    wave = restart_wave()
+    wave["v(envelope)"] = np.zeros_like(wave["time"])
+    with pytest.raises(measure.MeasureError, match="never restarts"):
+        measure.restart_charge(wave, SUPPLY)
+
+
+def test_restart_charge_command(tmp_path, capsys):
+    write(tmp_path / "restart_charge.dat", restart_wave())
+    assert measure.main(["restart_charge", "--dir", str(tmp_path), "--supply", "2.0"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["qrev_pct"]) == pytest.approx(3.0, rel=1e-3)
+    assert float(printed["override_us"]) == pytest.approx(40.0, abs=0.5)
+
+
+def test_restart_charge_command_missing_vector_fails(tmp_path):
+    wave = restart_wave()
+    del wave["i(vpass)"]
+    write(tmp_path / "restart_charge.dat", wave)
+    assert measure.main(["restart_charge", "--dir", str(tmp_path), "--supply", "2.0"]) == 1
+
+
+def test_restart_charge_command_garbled_file_fails(tmp_path):
+    shutil.copy(CASES / "garbled.dat", tmp_path / "restart_charge.dat")
+    assert measure.main(["restart_charge", "--dir", str(tmp_path), "--supply", "2.0"]) == 1
+
+
+# ------------------------------------------------------------------------------
 # Standby
 # ------------------------------------------------------------------------------
 # The source stops at 0.1 s and EN falls at 0.4 s. Afterwards the block draws
