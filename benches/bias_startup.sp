@@ -19,12 +19,15 @@ cen     en 0 30f
 * Bias and its loads
 * ------------------------------------------------------------------------------
 
-xbias vctl 0 en ibias_out idis_out bias
+xbias vctl 0 en ibias_out idis_out rdy bias
 
 vmbias ibias_out ibias 0
 xcmp   vfwr vctl cmp vctl 0 en ibias vctl comparator
 rfwr   vctl vfwr 1k
 ccmp   cmp 0 20f
+
+* detector ready node
+crdy rdy 0 200f
 
 * detector sink stand-in, a diode-connected long NMOS
 vmdis idis_out idis 0

@@ -21,7 +21,9 @@
 
 xcmp   vfwr vctl cmp vctl 0 en ibias vbulk comparator
 xdiode vfwr vsto vctl 0 cmp en vbulk 0 active_diode
-xbias  vctl 0 en ibias idis bias
+xbias  vctl 0 en ibias idis rdy bias
+* detector ready node on the bias
+crdy   rdy 0 200f
 * detector sink on the bias
 xidis  idis idis 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cwvfwr vfwr 0 200f

@@ -51,10 +51,15 @@ rforce     force     0 10k
 * Detector and its loads
 * ------------------------------------------------------------------------------
 
-xdet  pzt_p pzt_n vfwr vbulk vctl 0 idis discharge force en 0 wake detector
+xdet  pzt_p pzt_n vfwr vbulk vctl 0 idis discharge force en 0 wake rdy detector
 
 * reference at the bias block's nominal output
 iidis vctl idis 1n
+
+* ready current as the bias block's output unit gives it, from a mirror
+xrdyref rdyref rdyref vctl vctl sky130_fd_pr__pfet_g5v0d10v5 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrdy    rdy    rdyref vctl vctl sky130_fd_pr__pfet_g5v0d10v5 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+irdyref rdyref 0 12.5n
 
 * enable inputs of comparator, active diode and bias, level_down, wiring
 cen en 0 30f

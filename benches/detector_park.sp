@@ -56,8 +56,8 @@ rforce     forcein force 10k
 * Detector, bias and their loads
 * ------------------------------------------------------------------------------
 
-xdet  pzt_p pzt_n vfwr vbulk vctl 0 idis discharge force en 0 wake detector
-xbias vctl 0 en ibias idis bias
+xdet  pzt_p pzt_n vfwr vbulk vctl 0 idis discharge force en 0 wake rdy detector
+xbias vctl 0 en ibias idis rdy bias
 
 * comparator bias input stand-in, a diode-connected NMOS
 xload ibias ibias 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=4 W=2 nf=1

@@ -817,7 +817,6 @@ set top_rows [list \
         {XMSET1  p 2    0.5 hs       wx       vctl}
         {XMSET2  p 2    0.5 hold     wx       hs}
         {XMHSET  p 0.42 1   hold     wob      vctl}
-        {XMRDY   p 1    10  rdy      pbias    vctl}
         {XMRYP   p 0.42 10  rdyb     rdy      vctl}
         {XMWOC   p 0.42 1   wob      rdyb     vctl}
         {XMWOD   p 0.42 10  wob      second_h vctl}
@@ -914,9 +913,9 @@ lassign [block detector field 0.0 $top_rows {} down 0.0 {vss vctl}] \
 # Ports, and the internal nets that keep their names in the extracted netlist.
 # VSS and VCTL are labelled on their rails.
 
-foreach net {pzt_p pzt_n vfwr vbulk idis discharge force en hold_off wake \
+foreach net {pzt_p pzt_n vfwr vbulk idis discharge force en hold_off wake rdy \
              peak_p peak_n above_p above_n hold ref wk wx gw gn second_h first_h \
-             rdy nbias pbias req ok} {
+             nbias pbias req ok} {
     lassign [lindex [dict get $top_tracks $net] 0] low high y
     label_at $net metal2 $low $y
 }

@@ -57,12 +57,29 @@ def halve(value):
     return f"{float(match.group(1)) / 2:g}{match.group(2)}"
 
 
+def finer_pace(line):
+    """A pacing pulse with its edges, width and period halved, so that its
+    breakpoints come twice as often."""
+    match = re.search(r"pulse\(([^)]*)\)", line, re.IGNORECASE)
+    if not match:
+        raise StudyError(f"pacing source without a pulse: {line}")
+    values = match.group(1).split()
+    if len(values) < 7:
+        raise StudyError(f"pacing pulse without edges, width and period: {line}")
+    values[3:7] = [halve(value) for value in values[3:7]]
+    return line[:match.start(1)] + " ".join(values) + line[match.end(1):]
+
+
 def finer_deck(text):
-    """The deck with every tran step and maximum step halved and reltol tightened."""
+    """The deck with every tran step and maximum step halved, every pacing
+    source's breakpoints twice as close, and reltol tightened."""
     lines = text.splitlines()
     found = 0
     for index, line in enumerate(lines):
         words = line.split()
+        if words and words[0].lower().startswith("vpace"):
+            lines[index] = finer_pace(line)
+            continue
         if words and words[0].lower() == "tran":
             if len(words) < 3:
                 raise StudyError(f"tran line without a stop time: {line}")

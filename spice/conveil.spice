@@ -10,8 +10,8 @@ xdiode vfwr vsto vctl vss cmp en vbulk wake                     active_diode
 xcmp   vfwr vctl cmp vctl vss en ibias vbulk                 comparator
 
 * gating
-xdet   pzt_p pzt_n vfwr vbulk vctl vss idis discharge force en hold_off wake detector
-xbias  vctl vss en ibias idis                                bias
+xdet   pzt_p pzt_n vfwr vbulk vctl vss idis discharge force en hold_off wake rdy detector
+xbias  vctl vss en ibias idis rdy                            bias
 
 * test access
 xupdis tm_discharge vddt vctl vss discharge                  level_up
@@ -26,5 +26,6 @@ cw_en   en    vss 30f
 cw_cmp  cmp   vss 20f
 cw_bulk vbulk vss 50f
 cw_wake wake  vss 10f
+cw_rdy  rdy   vss 20f
 
 .ends conveil

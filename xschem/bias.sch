@@ -12,6 +12,7 @@ C {devices/iopin.sym} -560 -660 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -560 -620 0 0 {name=p3 lab=en}
 C {devices/iopin.sym} -560 -580 0 0 {name=p4 lab=ibias}
 C {devices/iopin.sym} -560 -540 0 0 {name=p5 lab=idis}
+C {devices/iopin.sym} -560 -500 0 0 {name=p6 lab=rdy}
 T {beta multiplier core
 --------------------} -200 -800 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -200 -700 0 0 {name=MPREF W=1 L=8 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -178,6 +179,18 @@ C {devices/lab_pin.sym} 980 1550 0 0 {name=l104 lab=pgate}
 C {devices/lab_pin.sym} 1020 1520 0 1 {name=l105 lab=idis13}
 C {devices/lab_pin.sym} 1020 1550 0 1 {name=l106 lab=vctl}
 T {one of 14 units in series, 1 nA into the detector} 1070 1530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 1750 0 0 {name=MPRDY W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 1780 0 1 {name=l147 lab=rdyc}
+C {devices/lab_pin.sym} 980 1750 0 0 {name=l148 lab=pgate}
+C {devices/lab_pin.sym} 1020 1720 0 1 {name=l149 lab=vctl}
+C {devices/lab_pin.sym} 1020 1750 0 1 {name=l150 lab=vctl}
+T {one unit, 12.5 nA into the detector's ready node} 1070 1730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 1900 0 0 {name=MPRDYC W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 1930 0 1 {name=l151 lab=rdy}
+C {devices/lab_pin.sym} 980 1900 0 0 {name=l152 lab=pgate}
+C {devices/lab_pin.sym} 1020 1870 0 1 {name=l153 lab=rdyc}
+C {devices/lab_pin.sym} 1020 1900 0 1 {name=l154 lab=vctl}
+T {self-cascode, no current once the node is at VCTL} 1070 1880 0 0 0.2 0.2 {}
 T {enable
 ------} 1800 -800 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 -600 0 0 {name=MPINV W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}

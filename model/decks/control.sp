@@ -26,8 +26,8 @@
 * Blocks
 * ------------------------------------------------------------------------------
 
-xdet   pzt_p pzt_n vfwr vbulk vctl 0 idis discharge force en hold_off wake detector
-xbias  vctl 0 en ibias idis bias
+xdet   pzt_p pzt_n vfwr vbulk vctl 0 idis discharge force en hold_off wake rdy detector
+xbias  vctl 0 en ibias idis rdy bias
 xcmp   vfwr vctl cmp vctl 0 en ibias vbulk comparator
 xdiode vfwr vsto vctl 0 cmp en vbulk wake active_diode
 cwvfwr vfwr 0 200f

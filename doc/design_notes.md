@@ -298,6 +298,20 @@ failed, its cause and the fix taken.
     where the operating point falls back. At ss_cold the standby and
     weak-vibration decks still fall back, which their store source and
     vibration lead-in make harmless, and signoff notes it.
+34. **The wake's override outlasted the conduction.** The wake output held
+    the pass gate low until a ready node charged from the detector's own
+    3 nA pbias rose. That bias starts only once the 1 nA reference has
+    charged the gates of the sink array, so the override lasted 1.3 ms at
+    ff_hot, 2.1 ms at tt and 3.4 ms at ss_cold, and a restart whose
+    conduction ended sooner held the pass device on through the current's
+    reversal. The restart_charge bench read up to 73% of a cycle's forward
+    charge returned at ss_cold, 52% at tt and 12% at ff_hot (`signoff sim`
+    runs of 2026-12-24 on the circuit before the fix). The ready node is now
+    charged by one 12.5 nA unit of the bias block, from the gate that also
+    sets the comparator's 100 nA, so the override ends once the comparator
+    is biased, 21 to 70 us after the wake over the bench's 36 runs after
+    the fix, which read at most 0.02% returned. MRDY is gone, and
+    the bias block gains the output rdy and the detector the matching port.
 
 ## 3 Bias, level shifters and sequencer
 
@@ -517,6 +531,29 @@ failed, its cause and the fix taken.
     kept EN high, so the fall was a step that crossed a switching edge, not
     a hold time. The intermittent bench now paces its restart window at
     10 us, the step the harvest bench is shown converged at.
+
+15. **A restart from the operating point was not a full disable.** A first
+    restart_charge bench started from the operating point and entered the
+    disabled state through the test inputs (EN forced, the nodes discharged,
+    force, discharge and hold-off released in turn). At tt and 5.0 V the
+    hold node was set again when the discharge was released with EN low,
+    through the loop from the hold node to the wake output's gate and back
+    through MHSET, and EN rose before the restart. The bench now restarts
+    after a real stop. Whether that loop also sets the hold node at a
+    disable in the field, as the standby re-rise at ff_hot might suggest,
+    was not traced.
+16. **Peak nodes at 11.9 V from the transient operating point.** With the
+    step halved and reltol tightened, the restart_charge run at tt and
+    2.0 V started from a transient operating point that left both peak
+    nodes at 11.9 V, and EN stayed high through the whole stop. The bench
+    now powers the tester for the first millisecond with TM_DISCHARGE
+    asserted, so the peak nodes start at VSS.
+17. **EN rose and fell within two time points at the wake.** At xmu=0.45
+    the restart_charge runs at ss_cold and 5.0 V were void: at the wake EN
+    rose and fell again within 0.3 us, with the floating node between EN's
+    pull-up PMOS at -4.5 V, and rang about its rail for tens of time points.
+    The same run with xmu=0.3, with Gear, or with reltol halved rose once.
+    The bench now uses xmu=0.3, as the standby bench does.
 
 ## 5 Layout
 
