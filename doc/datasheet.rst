@@ -196,17 +196,29 @@ comparator's own minimum supply.
 ------------------------
 
 When the hold node is set, the detector's wake output turns the pass gate
-on through the gate drive, without bias, for about 100 us, until the bias
-and the comparator have settled. The pass device therefore conducts from
-the first half-cycle of a restart at 0.3 to 0.4 V above the store, and the
-comparator takes over milliseconds before the current reverses.
+on through the gate drive, without bias, so the pass device conducts from the
+first half-cycle of a restart at 0.25 to 0.4 V above the store. EN starts
+the bias, and one 12.5 nA unit of the bias block charges the detector's
+0.2 pF ready node, which ends the override once the comparator, biased from
+the same gate, can decide. The override lasts 21 to 70 us over the corners
+and store voltages of the restart_charge bench (CI run of section 5), and the
+comparator then holds the pass gate.
+
+The override does not sense the current. A wake that comes within the
+override's length of the current's zero keeps the pass device on through
+the reversal until the override ends. The restart_charge bench restarts the
+source abruptly at 90, 120 and 270 degrees, and as a vibration growing over
+eight cycles whose first conduction comes at a crest, and reads at most
+0.00034% of a cycle's forward charge returned in the first two cycles after
+EN rises (rows restart_reverse_charge and restart_reverse_charge_growing).
 
 While EN is low the gate switch holds the pass gate at VSTO, so the pass PMOS
-conducts as a diode once VFWR exceeds VSTO by its threshold. Without bias
-current every stage of the comparator and gate drive rests in the pass-off
-state, so the unbiased rectifier is passive and never conducts both ways. An
-empty store charges through this path until the lock-out releases, and the
-first wake after that enables the active path.
+conducts as a diode once VFWR exceeds VSTO by its threshold. The override
+acts only while EN is high, and without bias current every stage of the
+comparator and gate drive rests in the pass-off state, so with EN low the
+rectifier is passive and conducts one way only. An empty store charges
+through this path until the lock-out releases, and the first wake after that
+enables the active path.
 
 4.4 Test mode
 -------------
@@ -234,7 +246,11 @@ The column Source names what was simulated:
   this table.
 
 Where a row names store voltages, each cell lists them. Mismatch rows give
-the range over their ten fixed-seed samples at tt. Stretch and printed rows
+the range over their ten fixed-seed samples at tt. The specification's
+reverse-charge rows are read in steady harvest, the last four of the harvest
+bench's ten cycles. The rows restart_reverse_charge and
+restart_reverse_charge_growing read the first two cycles after a restart
+from a full disable (section 4.3). Stretch and printed rows
 gate nothing. The figures that were shown converged in the step study, and
 those that were not, are listed in the design review record, section 4.
 
@@ -407,9 +423,38 @@ nodes, so a chip with an open peak diode fails too.
      - done high, pass valid, TM_DISCHARGE and TM_HOLD_OFF stay high
 
 The peak nodes stay discharged after the result, so EN stays low until the
-tester drops reset or VDDT. The tester drives the electrodes before the
-sequence, as a harvester would, through 5 kohm and 100 pF per pin (the
-testmode bench). The EN fall after the discharge step is given in section 5.
+tester drops reset or VDDT. The EN fall after the discharge step is given in
+section 5.
+
+The self-test is specified under the electrode drive of the testmode bench,
+listed below. The drive must leave both peak nodes above half the store at
+the discharge step, so a shorter or faster burst than this one can leave the
+pass flag low on a good part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Item
+     - Condition
+   * - Burst
+     - two cycles at 80 Hz, one half-wave on each pin in every cycle
+   * - Open-circuit peak
+     - twice the store voltage
+   * - Source impedance
+     - 5 kohm and 100 pF on each pin
+   * - After the burst
+     - both electrodes held at 0 V
+   * - Reset release
+     - 0.5 ms after the burst
+
+The comparator's bias starts only when TM_FORCE raises EN, and settles
+within the bias start-up row's time, at most 21.4 us over the corners in the
+CI run of section 5. The decision on cmp_pin is therefore valid only after
+that start-up. The tester raises an electrode above the store once the bias
+has started and reads cmp_pin late in the 50 us force step. The testmode
+bench does not raise an electrode during the force step, so this timing
+rests on the bias start-up row and was not simulated on cmp_pin.
 
 The sequencer's own figures come from three command benches. sequencer_sim
 runs an Icarus testbench around a behavioural model of the analog side,
@@ -437,9 +482,11 @@ The restart bench restarts the source at eight phases at each corner, after
 a stop that leaves PZT_P at the store and a full disable. It prints the peak
 electrode voltage, the time above 5.5 V, the wake point (VFWR - VSTO when the
 pass device first conducts) and the time from the wake output to the
-conduction. In the CI run of section 5 the peak is 5.27 to 5.29 V at tt, 5.38 to 5.39 V at ss_cold and 5.26 to 5.28 V at ff_hot, the wake point
-283 to 288 mV, 376 to 403 mV and 261 to 272 mV and the time above the rating is zero in every restart. The wake
-output turns the pass on within 1 us, the printing resolution of the bench, a few gate delays.
+conduction. In the CI run of section 5 the peak is 5.28 to 5.30 V at tt,
+5.38 to 5.39 V at ss_cold and 5.26 to 5.28 V at ff_hot, the wake point 288
+to 294 mV, 369 to 403 mV and 248 to 272 mV, and the time above the rating
+is zero in every restart. The wake output turns the pass on within 1 us,
+the printing resolution of the bench.
 
 10 Layout
 =========
@@ -463,7 +510,7 @@ shifters are not drawn. The drawn blocks are listed below.
      - pass PMOS as 15 fingers of 10/0.5 um, bulk selector and gate switch
        in the same well, gate drive with the wake override beside it
    * - detector
-     - 25,210 um2
+     - 25,313 um2
      - the node channel drawn once as a subcell under its 7 pF capacitor and
        placed twice, mirrored, the two capacitors side by side; bias,
        divider, wake and hold in rows below them; EN and wake drivers
@@ -480,11 +527,11 @@ shifters are not drawn. The drawn blocks are listed below.
 The items below are open, and ``signoff/pending`` lists them. Each row
 stays printed in every CI run with its best figure.
 
-- Standby at ff_hot (row standby_current): the stop at phase 300 lets EN
-  fall at 0.2647 s and rise again within 30 ns for 0.2 ms, which the standby
-  bench fails because EN must stay low once it has fallen. The stops at tt
-  and ss_cold read 0.073 and 0.0046 nA. The cause of the re-rise at the
-  instant of the disable was not traced.
+- Standby at ff_hot (row standby_current): the stop at phase 0 lets EN
+  fall at 0.2513 s and rise and fall again twice within 16 us, which the
+  standby bench fails because EN must stay low once it has fallen. The stops
+  at tt and ss_cold read 0.073 and 0.0046 nA. The cause of the re-rise at
+  the instant of the disable was not traced.
 - Weak vibration above half the store (printed row weak_vibration_upper): a
   source whose open-circuit peak lies between about 0.6 and 1.0 times the
   store keeps both peak nodes above VSTO/2 while nothing reaches the store,
@@ -492,6 +539,8 @@ stays printed in every CI run with its best figure.
   256 nA at ss_cold at 0.9 of the store, 407 nA at ff_hot). The rows of the
   specification do not cover this band. Keeping EN on conduction alone
   would close it and was not tried.
-- The step study was rerun on this revision for the restart and
-  weak-vibration benches, which stand, but not for the other benches that
-  hold the detector (design review record, section 4).
+- The step study was rerun on this revision for the restart, weak-vibration
+  and restart_charge benches, whose rows stand, but not for the other
+  benches that hold the detector (design review record, section 4). The
+  printed override length moves by up to 2.3 us in that study and is quoted
+  to that resolution.

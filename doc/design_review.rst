@@ -137,18 +137,17 @@ reading of the plan and the specification.
 2 Run Time
 ==========
 
-The CI run of the detector's second revision (2026-12-24, commit "Restart
-bench: one cycle after the restart", clean clone, empty HOME, 8 cores)
-passed with exit status 0 in 28 min 47 s and spent 202 CPU minutes (12,050 s
-user and 68 s system, by ``/usr/bin/time``), over the plan's 150 CPU
-minutes. The spans of its largest benches, summed over their runs, are
-2,423 s for restart (24 runs, eight phases at each corner, longest 113 s),
-2,304 s for standby (three runs of ten stops, longest 789 s), 1,993 s for
-weak_vibration (24 runs), 1,733 s for detector_delay (26 runs), 912 s for
-harvest (20 runs) and 856 s for intermittent (three runs). Against the
-previous run the restart bench has twice the phases and a 10 us paced
-window, and standby one more stop. The budget is an open item of the
-pending list.
+The CI run of the ready node from the bias (2026-12-24, commit "Wake
+override ends once the bias runs", clean clone, empty HOME, 8 cores) passed
+with exit status 0 in 32 min 21 s and spent 226 CPU minutes (13,464 s user
+and 76 s system, by ``/usr/bin/time``), over the plan's 150 CPU minutes.
+The spans of its largest benches, summed over their runs, are 2,317 s for
+standby (three runs of ten stops, longest 785 s), 2,228 s for restart (24
+runs, longest 119 s), 1,981 s for weak_vibration (24 runs), 1,821 s for
+detector_delay (26 runs), 1,638 s for restart_charge (36 runs, longest
+83 s), 957 s for harvest (20 runs) and 803 s for intermittent (three runs).
+The restart_charge bench is new in this run. The budget is an open item of
+the pending list.
 
 Finding R3 asks for the CPU time of every bench. The table below comes from
 the CI run of 2026-12-23 on a clean clone (``.ci/run`` with an empty HOME,
@@ -446,6 +445,18 @@ comparator, active diode and detector.
      - 0.0729 to 0.0760 nA, 326.6 nA at 0.7 and 0.9
      - 0.0729 to 0.0760 nA, 326.6 nA at 0.7 and 0.9
      - yes (+0.1% at most)
+   * - restart_charge.qrev_pct
+     - 2.0, 3.3, 5.0 V, twelve cases
+     - 100 us, 20 us paced restart, xmu=0.3
+     - 0.000034 to 0.00020%
+     - 0.000039 to 0.00023%
+     - yes (at most 2.4e-5 pp)
+   * - restart_charge.override_us (printed)
+     - 2.0, 3.3, 5.0 V, nine cases
+     - as above
+     - 30.9 to 47.7 us
+     - 31.3 to 47.2 us
+     - no (up to +2.3 us, 6.7%)
 
 The restart and weak-vibration rows above come from
 ``python3 scripts/convergence.py`` runs of 2026-12-24 on the detector's
@@ -455,6 +466,14 @@ cycle). The other rows of the table were run on the first revision of the
 detector, and the benches that hold the detector (detector_park, standby,
 detector_delay, startup, testmode and intermittent) were not rerun on the
 second; the pending list carries that item.
+
+The restart_charge rows come from ``python3 scripts/convergence.py
+restart_charge -j 8`` on 2026-12-24 at the commit "Wake override ends once
+the bias runs", whose finer runs also halve the 20 us breakpoint spacing of
+the pacing source. The override length is a printed row and does not stand
+at 2% of a time: the wake's instant is resolved to the step, and the length
+moved by up to 2.3 us, so it is quoted to that resolution. The base and fine
+runs took 515 and 1,004 CPU seconds.
 
 The settings and CPU seconds of each pair of runs are in the tables that
 the script writes under ``build/convergence``. The standby and
@@ -665,7 +684,7 @@ listed below.
        from the capacitors; the reference and pbias arrays at the bottom
        with the small capacitors over them
      - disable delay, 40 ms to 2 s at 2.0 V, 1 nA reference from the bench
-     - 25,210 um2, 3,011 fF
+     - 25,313 um2, 2,998 fF
 
 The well of each peak diode is drawn about 16 x 9 um. Magic extracts the
 7 x 7 um p+ square that stands for the well junction (area 49 um2), but not
@@ -822,8 +841,8 @@ The revision of the detector's state was reviewed by reading, against the
 specification and the figures of the drawn core, before it was built. Its
 findings, the fixes taken and the runs that show them are listed below,
 together with W5 to W7 of section 8, which the revision closes. Every figure
-comes from the CI run of this revision (2026-12-24, commit "Restart bench: one cycle after the restart") unless a row says
-otherwise.
+comes from the CI run of this revision (2026-12-24, commit "Wake override
+ends once the bias runs") unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -842,16 +861,19 @@ otherwise.
        small wake node held low by a mirrored copy of a leakage, 400 times
        the wake PMOS's own share, and that node sets the hold node through
        a CMOS stage. The hold node's own pull-down acts only once it is
-       below its threshold. Every restart wakes the block: EN rises 1.0 to 4.5 ms after every restart at every corner and phase, and start-up from an empty store enables at 1.60, 1.94 and 1.20 V of store at tt, ss_cold and ff_hot.
+       below its threshold. Every restart wakes the block: EN rises 1.0 to 4.5 ms after every restart at every corner and phase, and start-up from an empty store enables at 1.61, 1.96 and 1.20 V of store at tt, ss_cold and ff_hot.
      - restart and startup at every corner
    * - D2
      - The wake chain was timed against the pass PMOS's threshold, not the
        5.5 V rating.
      - high
      - The wake output drives the pass gate through the gate drive without
-       bias until a bias-timed ready node (about 100 us) hands it to the
-       comparator. The reference leakage device is 16 um wide, so the wake
-       still fires at -40 C. The pass device first conducts at 261 to 403 mV above the store over the 24 restarts, and the electrode peak is 5.26 to 5.39 V with no time above 5.5 V.
+       bias until a ready node charged by the bias block hands it to the
+       comparator, 21 to 70 us after the wake (restart_charge). The
+       reference leakage device is 16 um wide, so the wake still fires at
+       -40 C. The pass device first conducts at 248 to 403 mV above the
+       store over the 24 restarts, and the electrode peak is 5.26 to 5.39 V
+       with no time above 5.5 V.
      - restart at 5.0 V over eight phases, rows restart_overstress,
        wake_point and wake_to_conduction
    * - D3
@@ -859,30 +881,37 @@ otherwise.
        delay.
      - high
      - k = 0.5 from a divider of two equal PMOS halves, switched with EN.
-       The model bench reads k = 0.498 to 0.499 at every corner, and the disable delay is 112.5 to 121.7 ms at 2.0 V and 302.9 to 493.2 ms at 5.0 V over the corners, 111 to 424 ms over the ten mismatch samples at 2.0 and 5.0 V.
+       The model bench reads k = 0.498 to 0.499 at every corner, and the disable delay is 112.5 to 121.7 ms at 2.0 V and 302.9 to 493.2 ms at 5.0 V over the corners, 108 to 408 ms over the ten mismatch samples at 2.0 and 5.0 V.
      - detector_delay with its mismatch samples, model
    * - D4
      - TM_HOLD_OFF was missing from the plan.
      - medium
      - The pin, the port, the third level_up and the sequencer step were
-       already built. The test-mode EN fall reads 26.5 to 58.7 us (limit 100 us).
+       already built. The test-mode EN fall reads 26.1 to 70.6 us (limit 100 us).
      - testmode at every corner
    * - D5
      - A vibration between kVSTO plus a diode drop and VSTO keeps EN high
        with nothing harvested.
      - medium
      - Open. The weak_vibration row (open-circuit peaks up to half the
-       store) is met at 0.0004 to 4.6 nA. The stretch row at 0.7 and 0.9 of the store
-       reads 327 nA at tt (0.7 and 0.9 of the store), 256 nA at ss_cold (0.9) and 407 nA at ff_hot (0.7 and 0.9), with ss_cold at 0.7 low at 0.0045 nA, since the peak nodes stay above VSTO/2 and the wake
+       store) is met at 0.0044 to 4.6 nA. The stretch row at 0.7 and 0.9 of the store
+       reads 327 nA at tt (0.7 and 0.9 of the store), 256 nA at ss_cold (0.9) and 407 nA at ff_hot (0.7 and 0.9), with ss_cold at 0.7 low at 0.0044 nA, since the peak nodes stay above VSTO/2 and the wake
        retriggers only on conduction. Keeping EN on conduction alone was not
        tried.
      - weak_vibration and weak_vibration_upper at every corner
+   * - D6
+     - The override lasted until the detector's bias started (1.3 to
+       3.4 ms), and restarts returned up to 73%.
+     - high
+     - A bias unit now charges the ready node. Override 21 to 70 us, at
+       most 0.00034% returned.
+     - restart_charge
    * - W5
      - The detector's unbiased state held the parked-node, restart and
        weak-vibration rows open.
      - high
-     - The two states of D1 to D3. Parked node at most 11.8 nA (EN low 0.47 to 5.8 nA, EN high 3.5 to 11.8 nA), restart peak
-       at most 5.39 V, weak vibration 0.0004 to 4.6 nA.
+     - The two states of D1 to D3. Parked node at most 11.9 nA (EN low 0.47 to 5.8 nA, EN high 3.5 to 11.9 nA), restart peak
+       at most 5.39 V, weak vibration 0.0044 to 4.6 nA.
      - detector_park, restart, weak_vibration at every corner
    * - W6
      - The leaf schematics were netlists drawn as grids.
@@ -895,7 +924,7 @@ otherwise.
    * - W7
      - The drawn detector was about four times larger than its content.
      - medium
-     - Redrawn at 25,210 um2, with the node channel drawn once as a Magic
+     - Redrawn at 25,313 um2, with the node channel drawn once as a Magic
        subcell and placed twice, mirrored, and its MIM capacitors matched
        and away from the EN and wake drivers.
      - the detector's own configuration (area figure, DRC, LVS, pex)

@@ -36,7 +36,7 @@ operating conditions, every row at every corner, the main curves, the test
 mode and the open items.
 
 The figures below come from one CI run (`.ci/run` on a clean clone,
-2026-12-24, at the commit "Restart bench: one cycle after the restart"),
+2026-12-24, at the commit "Wake override ends once the bias runs"),
 which runs `signoff run` on every configuration. The comparator, the active
 diode and the detector are simulated from their extracted layouts
 (capacitance only, the detector's pd2nw diodes with rs_int=0), and the NVC,
@@ -46,9 +46,9 @@ compares the Python model, whose parameters come from block simulations at
 the same corner, with a transistor harvest at that corner.
 
 The step study (design review record, section 4) shows the harvest, the
-restart and the weak-vibration figures converged on this revision of the
-detector; the other benches that hold the detector were shown converged on
-its first revision only. Open items are listed in `signoff/pending`, which
+restart, the restart reverse-charge and the weak-vibration figures converged
+on this revision of the detector; the other benches that hold the detector
+were shown converged on its first revision only. Open items are listed in `signoff/pending`, which
 CI prints.
 
 The rows of the specification are listed below. The corners column gives
@@ -56,21 +56,22 @@ the lowest and highest figure over tt, ss_cold and ff_hot.
 
 | Row | Limit | tt | Corners | Bench |
 |---|---|---|---|---|
-| Efficiency, store 2.0 and 3.3 V | at least 75% | 97.11 and 98.20% | 96.92 to 98.39% | harvest |
-| Efficiency, 2.0 V, 10 mismatch samples | at least 75% | 97.07 to 97.12% | tt only | harvest |
-| Reverse charge per cycle, 2.0, 3.3 and 5.0 V | at most 2% | 0.00013 to 0.00020% | at most 0.00021% | harvest |
-| Reverse charge, 2.0 V, 10 mismatch samples | at most 2% | at most 0.00013% | tt only | harvest |
-| Store current while harvesting, 3.3 V | at most 3 uA | 0.346 uA | tt only | harvest |
+| Efficiency, store 2.0 and 3.3 V | at least 75% | 97.10 and 98.19% | 96.92 to 98.40% | harvest |
+| Efficiency, 2.0 V, 10 mismatch samples | at least 75% | 97.07 to 97.13% | tt only | harvest |
+| Reverse charge per cycle in steady harvest, 2.0, 3.3 and 5.0 V | at most 2% | 0.00013 to 0.00019% | at most 0.00019% | harvest |
+| Reverse charge per cycle in the first two cycles after a restart, abrupt and growing (project rows), 2.0, 3.3 and 5.0 V | at most 2% | at most 0.00020% | at most 0.00034% | restart_charge |
+| Reverse charge in steady harvest, 2.0 V, 10 mismatch samples | at most 2% | at most 0.00013% | tt only | harvest |
+| Store current while harvesting, 3.3 V | at most 3 uA | 0.347 uA | tt only | harvest |
 | Standby store current, 3.3 V, worst of ten stops | at most 50 nA | 0.073 nA | 0.0046 nA at ss_cold; no figure at ff_hot (pending) | standby |
 | Disable delay, 2.0 V | 40 ms to 2 s | 122 ms | 112 to 122 ms | detector_delay |
 | Disable delay, 5.0 V | 40 ms to 2 s | 393 ms | 303 to 493 ms | detector_delay |
-| Disable delay, 2.0 and 5.0 V, 10 mismatch samples | 40 ms to 2 s | 111 to 424 ms | tt only | detector_delay |
-| Start-up from an empty 1 uF store | at most 50 ms | 15.8 ms | 11.9 to 17.3 ms | startup |
-| Test mode, EN fall after discharge, 2.0 V | at most 100 us | 33.8 us | 26.5 to 43.6 us | testmode |
-| Test mode, EN fall after discharge, 5.0 V | at most 100 us | 46.0 us | 33.2 to 58.7 us | testmode |
+| Disable delay, 2.0 and 5.0 V, 10 mismatch samples | 40 ms to 2 s | 108 to 408 ms | tt only | detector_delay |
+| Start-up from an empty 1 uF store | at most 50 ms | 15.8 ms | 10.9 to 17.3 ms | startup |
+| Test mode, EN fall after discharge, 2.0 V | at most 100 us | 33.2 us | 26.1 to 43.5 us | testmode |
+| Test mode, EN fall after discharge, 5.0 V | at most 100 us | 57.3 us | 43.3 to 70.6 us | testmode |
 | Whole circuit after a stop and restart | at least 75% | 98.23% | 97.38 to 98.43% | intermittent |
-| Bias start-up, 2.0 and 5.0 V | at most 1000 us | 15.8 and 12.3 us | 9.8 to 21.2 us | bias_startup |
-| Model against transistors (model) | at most 3 pp | 0.035 pp | 0.026 to 0.035 pp | model |
+| Bias start-up, 2.0 and 5.0 V | at most 1000 us | 16.0 and 12.4 us | 10.2 to 21.4 us | bias_startup |
+| Model against transistors (model) | at most 3 pp | 0.046 pp | 0.035 to 0.046 pp | model |
 | Sequencer bench, failures | 0 | 0 (no corner) | | sequencer_sim |
 | Sequencer reset test, unknown outputs | 0 | 0 (no corner) | | sequencer_sim |
 | Sequencer routing, DRC violations | 0 | 0 | flow's slow and fast corners | sequencer_flow |
@@ -90,10 +91,10 @@ The project's own rows are listed below.
 
 | Row | Limit | Result in CI | Bench |
 |---|---|---|---|
-| Peak VFWR - VSTO while conducting | at most 500 mV | 191 to 324 mV over the corners | harvest |
-| Peak electrode voltage, 5.0 V store | at most 5.5 V | 5.21 to 5.30 V | harvest |
-| Lock-out release (tt, ss_cold) | 1.5 to 2.0 V | 1.60 and 1.94 V, not in the step study | startup |
-| Weak vibration up to half the store's peak | at most 50 nA | 0.0004 to 4.6 nA | weak_vibration |
+| Peak VFWR - VSTO while conducting | at most 500 mV | 192 to 331 mV over the corners | harvest |
+| Peak electrode voltage, 5.0 V store | at most 5.5 V | 5.22 to 5.31 V | harvest |
+| Lock-out release (tt, ss_cold) | 1.5 to 2.0 V | 1.61 and 1.96 V, not in the step study | startup |
+| Weak vibration up to half the store's peak | at most 50 nA | 0.0044 to 4.6 nA | weak_vibration |
 | Parked detector node | at most 20 nA | 0.47 to 11.8 nA | detector_park |
 | Restart peak, 5.0 V store, eight phases | at most 5.5 V | 5.26 to 5.39 V, no time above 5.5 V | restart |
 | Pass resistance of the model | at most 120 ohm | 37 to 71 ohm, not in the step study | model |
@@ -103,9 +104,12 @@ The project's own rows are listed below.
 | Sequencer testbench on the routed netlist, failures | 0 | 0 (no corner) | sequencer_flow |
 
 The restart bench also prints the wake point, VFWR - VSTO when the pass
-device first conducts: 283 to 288 mV at tt, 376 to 403 mV at ss_cold and
-261 to 272 mV at ff_hot, and the pass device conducts within 1 us of the
-wake output rising. A weak vibration between about 0.6 and 1.0 times the
+device first conducts: 288 to 294 mV at tt, 369 to 403 mV at ss_cold and
+248 to 272 mV at ff_hot, and the pass device conducts within 1 us of the
+wake output rising. The wake output holds the pass gate on until the bias
+has started, 31 to 48 us at tt, 52 to 70 us at ss_cold and 21 to 35 us at
+ff_hot (restart_charge, a printed row quoted to the 2.3 us that the step
+study moves it). A weak vibration between about 0.6 and 1.0 times the
 store keeps EN high (a printed row, 256 to 407 nA), as the datasheet's open
 items explain.
 

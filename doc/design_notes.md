@@ -309,9 +309,16 @@ failed, its cause and the fix taken.
     runs of 2026-12-24 on the circuit before the fix). The ready node is now
     charged by one 12.5 nA unit of the bias block, from the gate that also
     sets the comparator's 100 nA, so the override ends once the comparator
-    is biased, 21 to 70 us after the wake over the bench's 36 runs after
-    the fix, which read at most 0.02% returned. MRDY is gone, and
+    is biased, 21 to 70 us after the wake over the bench's 36 runs, which
+    read at most 0.00034% returned (CI run of 2026-12-24 at the commit
+    "Wake override ends once the bias runs"). MRDY is gone, and
     the bias block gains the output rdy and the detector the matching port.
+    The test-mode EN fall at 5.0 V is 11 to 12 us longer at every corner
+    (70.6 us at ss_cold, against the 100 us limit, CI run). In testmode runs
+    at tt and 5.0 V with the detector's nodes saved, the peak nodes reached
+    4.86 V in the burst where they had reached 5.42 V, and the channel
+    outputs fell later after the discharge. Why the nodes charge less, and
+    whether that alone sets the longer fall, was not traced.
 
 ## 3 Bias, level shifters and sequencer
 
