@@ -290,7 +290,11 @@ def restart_charge(wave, supply, cycles=2):
         raise MeasureError("the vibration never restarts")
     restart = started[0]
 
-    # The run must start from a full disable.
+    # The run must start from a full disable, with the store at its set point.
+    store_level = np.interp(restart, time, column(wave, "v(store)"))
+    if abs(store_level - supply) > 0.1 * supply:
+        raise MeasureError(f"the store sits at {store_level:.3g} V at the restart, "
+                           f"not at its {supply:g} V set point")
     enable = column(wave, "v(xdut.en)")
     wake = column(wave, "v(xdut.wake)")
     for name, values in (("EN", enable), ("the wake output", wake)):

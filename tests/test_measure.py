@@ -306,6 +306,14 @@ def test_restart_charge_high_at_the_restart_voids_the_run(vector):
         measure.restart_charge(wave, SUPPLY)
 
 
+@pytest.mark.parametrize("level", [0.5 * SUPPLY, 1.5 * SUPPLY])
+def test_restart_charge_store_away_from_its_set_point_fails(level):
+    wave = restart_wave()
+    wave["v(store)"] = np.full_like(wave["time"], level)
+    with pytest.raises(measure.MeasureError, match="set point"):
+        measure.restart_charge(wave, SUPPLY)
+
+
 def test_restart_charge_enable_never_rising_fails():
     wave = restart_wave()
     wave["v(xdut.en)"] = np.zeros_like(wave["time"])
