@@ -426,10 +426,14 @@ The peak nodes stay discharged after the result, so EN stays low until the
 tester drops reset or VDDT. The EN fall after the discharge step is given in
 section 5.
 
-The self-test is specified under the electrode drive of the testmode bench,
-listed below. The drive must leave both peak nodes above half the store at
-the discharge step, so a shorter or faster burst than this one can leave the
-pass flag low on a good part.
+The self-test is specified at a 2.0 V store under the electrode drive of the
+testmode bench, listed below. The burst's open-circuit peak is then 4.0 V,
+below the 5.5 V electrode rating of section 3. At a 5.0 V store the same
+burst lifts the electrodes above that rating, so it must not be used there.
+The test-mode row of section 5 at 5.0 V gives the detector's EN fall under
+that burst, not a drive for a tester. The drive must leave both peak nodes
+above half the store at the discharge step, so a shorter or faster burst than
+this one can leave the pass flag low on a good part.
 
 .. list-table::
    :header-rows: 1
@@ -437,10 +441,12 @@ pass flag low on a good part.
 
    * - Item
      - Condition
+   * - Store
+     - 2.0 V
    * - Burst
      - two cycles at 80 Hz, one half-wave on each pin in every cycle
    * - Open-circuit peak
-     - twice the store voltage
+     - 4.0 V, twice the store
    * - Source impedance
      - 5 kohm and 100 pF on each pin
    * - After the burst
@@ -448,13 +454,12 @@ pass flag low on a good part.
    * - Reset release
      - 0.5 ms after the burst
 
-The comparator's bias starts only when TM_FORCE raises EN, and settles
-within the bias start-up row's time, at most 21.4 us over the corners in the
-CI run of section 5. The decision on cmp_pin is therefore valid only after
-that start-up. The tester raises an electrode above the store once the bias
-has started and reads cmp_pin late in the 50 us force step. The testmode
-bench does not raise an electrode during the force step, so this timing
-rests on the bias start-up row and was not simulated on cmp_pin.
+The burst leaves EN and the comparator's bias running when the force step
+begins. A run of the testmode deck that also raised PZT_P above the store
+through 5 kohm during the force step, which is not one of the project's
+benches, saw the comparator at ss_cold decide only after the 50 us step had
+ended. The decision on cmp_pin within the force step is therefore not
+specified at every corner.
 
 The sequencer's own figures come from three command benches. sequencer_sim
 runs an Icarus testbench around a behavioural model of the analog side,

@@ -906,6 +906,13 @@ ends once the bias runs") unless a row says otherwise.
      - A bias unit now charges the ready node. Override 21 to 70 us, at
        most 0.00034% returned.
      - restart_charge
+   * - D7
+     - The self-test burst at a 5.0 V store exceeds the 5.5 V electrode
+       rating; cmp_pin decided after the force step at ss_cold.
+     - medium
+     - Self-test specified at 2.0 V; cmp_pin within the force step
+       unspecified.
+     - datasheet section 8
    * - W5
      - The detector's unbiased state held the parked-node, restart and
        weak-vibration rows open.
