@@ -64,6 +64,12 @@ def column(wave, name):
 # Helpers
 # ------------------------------------------------------------------------------
 
+def check_store(level, supply, where=""):
+    """A failed operating point or precharge leaves the store away from its set point."""
+    if abs(level - supply) > 0.1 * supply:
+        raise MeasureError(f"the store sits at {level:.3g} V{where}, not at its {supply:g} V set point")
+
+
 def window(wave, start, stop):
     time = wave["time"]
     if start < time[0] or stop > time[-1] * (1 + 1e-9) or stop <= start:
@@ -186,9 +192,7 @@ def rectifier(wave, start, stop, voc, supply, gain_limit=2e-3):
     window(wave, start, stop)
 
     # A failed operating point starts the run from an empty store.
-    store_level = mean(time, column(wave, "v(vsto)"), start, stop)
-    if abs(store_level - supply) > 0.1 * supply:
-        raise MeasureError(f"the store sits at {store_level:.3g} V, not at its {supply:g} V set point")
+    check_store(mean(time, column(wave, "v(vsto)"), start, stop), supply)
 
     energy_in = input_energy(wave, voc, start, stop)
     if energy_in <= 0:
@@ -291,10 +295,7 @@ def restart_charge(wave, supply, cycles=2):
     restart = started[0]
 
     # The run must start from a full disable, with the store at its set point.
-    store_level = np.interp(restart, time, column(wave, "v(store)"))
-    if abs(store_level - supply) > 0.1 * supply:
-        raise MeasureError(f"the store sits at {store_level:.3g} V at the restart, "
-                           f"not at its {supply:g} V set point")
+    check_store(np.interp(restart, time, column(wave, "v(store)")), supply, " at the restart")
     enable = column(wave, "v(xdut.en)")
     wake = column(wave, "v(xdut.wake)")
     for name, values in (("EN", enable), ("the wake output", wake)):
